@@ -1,0 +1,58 @@
+# ==============================================================================
+# Makefile    Build, tests and sign-off of the wakesram macro
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+
+.PHONY: all netlists macro test check signoff blocks clean
+
+all: build/spice/wake_seq.spice build/netlists/spice/wakesram.spice
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build/spice/wake_seq.spice: rtl/wake_seq.sv rtl/wake_seq.ys scripts/build_wake_seq.sh scripts/verilog_to_spice.py
+	bash scripts/build_wake_seq.sh
+
+# The regular netlists are committed. The build writes a second copy, which
+# sign-off compares with the committed one.
+build/netlists/spice/wakesram.spice: scripts/write_netlists.py
+	$(PYTHON) scripts/write_netlists.py --root build/netlists
+
+netlists:
+	$(PYTHON) scripts/write_netlists.py
+
+# ------------------------------------------------------------------------------
+# Main job and tests
+# ------------------------------------------------------------------------------
+
+macro: all
+	$(SIGNOFF) sim signoff/wakesram.toml macro --corner $(CORNER)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/wakesram.toml
+
+check: test signoff
+
+# ------------------------------------------------------------------------------
+# Block testbenches, outside sign-off
+# ------------------------------------------------------------------------------
+
+BLOCK_BENCHES = array:array_read array:array_leak array:array_write array:array_precharge \
+                array:array_wordline sense:sense_decision sense:sense_refcap sense:sense_bias \
+                sense:sense_delay top:top_control seq:seq_wake
+
+blocks: all
+	@for item in $(BLOCK_BENCHES); do \
+	    config=$${item%%:*}; bench=$${item#*:}; \
+	    $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,193 @@
+* column.sp    One column with real control, decoder, delay and bias
+
+* ==============================================================================
+* Supplies and references
+* ==============================================================================
+.param tck = 20n
+.param tedge = 10n
+.param tin = {tedge + 5n}
+
+vvdd   vdd   0 {vdd}
+vvddp  vddp  0 {vdd}
+vvdda  vdda  0 {vdda}
+vbench bench 0 {vdd}
+
+vvref  vref_src 0 {vdd - 0.08}
+rvref  vref_src vref 1k
+
+iref   pgate 0 10u
+xmref  pgate  pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsrc  ib_src pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vibias ib_src ibias 0
+
+* ==============================================================================
+* Stimulus through kit buffers on the bench supply
+* ==============================================================================
+* The array starts with word 5 set and every other word clear. Edge 1 reads
+* word 5 (held against 15 leaking cells), edge 2 reads word 4 (discharging).
+* Edges 3 to 66 write the checkerboard, read it, write its inverse, read it.
+vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
+vrst   rst_s   0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vrdy   rdy_s   0 {vdd}
+ven    en_s    0 {vdd}
+vwe    we_s    0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd}
++                    {tin + 18*tck} {vdd} {tin + 18*tck + 0.1n} 0
++                    {tin + 34*tck} 0 {tin + 34*tck + 0.1n} {vdd}
++                    {tin + 50*tck} {vdd} {tin + 50*tck + 0.1n} 0)
+* word 5 then word 4, then counting from 0 at edge 3
+va0    a0_s    0 pwl(0 {vdd} {tin + tck} {vdd} {tin + tck + 0.1n} 0)
+va0c   a0_c    0 pulse(0 {vdd} {tin + 3*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
+va1    a1_s    0 pulse(0 {vdd} {tin + 4*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
+va2    a2_s    0 pwl(0 {vdd} {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
++                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
++                    {tin + 10*tck} {vdd} {tin + 10*tck + 0.1n} 0
++                    {tin + 22*tck} 0 {tin + 22*tck + 0.1n} {vdd}
++                    {tin + 26*tck} {vdd} {tin + 26*tck + 0.1n} 0
++                    {tin + 38*tck} 0 {tin + 38*tck + 0.1n} {vdd}
++                    {tin + 42*tck} {vdd} {tin + 42*tck + 0.1n} 0
++                    {tin + 54*tck} 0 {tin + 54*tck + 0.1n} {vdd}
++                    {tin + 58*tck} {vdd} {tin + 58*tck + 0.1n} 0)
+va3    a3_s    0 pulse(0 {vdd} {tin + 10*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
+vinv   inv_s   0 pulse(0 {vdd} {tin + 34*tck} 0.1n 0.1n {40*tck} {80*tck})
+
+xbclk  clk_s   0 0 bench bench clk     sky130_fd_sc_hd__buf_4
+xbrst  rst_s   0 0 bench bench peri_rst sky130_fd_sc_hd__buf_2
+xbrstn rst_s   0 0 bench bench reset_n  sky130_fd_sc_hd__inv_1
+xbrdy  rdy_s   0 0 bench bench ready   sky130_fd_sc_hd__buf_2
+xben   en_s    0 0 bench bench en      sky130_fd_sc_hd__buf_2
+xbwe   we_s    0 0 bench bench we      sky130_fd_sc_hd__buf_2
+xa0mux a0_s a0_c clk_late 0 0 bench bench a0_m sky130_fd_sc_hd__mux2_1
+xba0   a0_m    0 0 bench bench a0      sky130_fd_sc_hd__buf_2
+xba1   a1_s    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
+xba2   a2_s    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
+xba3   a3_s    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
+xdata  a0_c inv_s 0 0 bench bench d_s sky130_fd_sc_hd__xor2_1
+xbd0   d_s     0 0 bench bench d0      sky130_fd_sc_hd__buf_2
+vsel   clk_late 0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd})
+
+* the sequencer's signals held in the awake state
+vlow   low 0 0
+vsleep sleep 0 0
+vhigh  high_s 0 {vdd}
+xbbe   high_s 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
+
+* ==============================================================================
+* Control, decoder, delay and bias
+* ==============================================================================
+xctl ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
++ rwlen wwlen pre_n clkb rd clk en we a0 a1 a2 a3 d0 low low low low low low low low low low low low low low low
++ ready sleep peri_rst low vddp 0 control
+xrow rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ ra0 ra1 ra2 ra3 rwlen wwlen low vddp 0 row_decoder
+xbias  vcas ibias bias_en low vddp 0 bias
+xsae   sae clkb rd vcas vddp 0 sae_delay
+cw_vcas vcas 0 30f
+cw_vref vref 0 30f
+cw_pre  pre_n 0 40f
+cw_sae  sae 0 40f
+
+* ==============================================================================
+* Column under test
+* ==============================================================================
+.include spice/column.spice
+
+xcol q qb
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wd0 pre_n sae vcas vref vddp vdda vdd 0 column
+xiso dout0 qb low vdd 0 iso_out
+xcap clk dout0 0 0 bench bench cq sky130_fd_sc_hd__dfxtp_1
+cw_dout dout0 0 5f
+
+* ==============================================================================
+* Loads of the other 15 columns
+* ==============================================================================
+* Each wordline sees 15 more access gates (about 0.7 fF each) and 15 wire
+* pitches of 0.4 fF.
+crl0  rwl0  0 17f
+crl1  rwl1  0 17f
+crl2  rwl2  0 17f
+crl3  rwl3  0 17f
+crl4  rwl4  0 17f
+crl5  rwl5  0 17f
+crl6  rwl6  0 17f
+crl7  rwl7  0 17f
+crl8  rwl8  0 17f
+crl9  rwl9  0 17f
+crl10 rwl10 0 17f
+crl11 rwl11 0 17f
+crl12 rwl12 0 17f
+crl13 rwl13 0 17f
+crl14 rwl14 0 17f
+crl15 rwl15 0 17f
+cwl0  wwl0  0 27f
+cwl1  wwl1  0 27f
+cwl2  wwl2  0 27f
+cwl3  wwl3  0 27f
+cwl4  wwl4  0 27f
+cwl5  wwl5  0 27f
+cwl6  wwl6  0 27f
+cwl7  wwl7  0 27f
+cwl8  wwl8  0 27f
+cwl9  wwl9  0 27f
+cwl10 wwl10 0 27f
+cwl11 wwl11 0 27f
+cwl12 wwl12 0 27f
+cwl13 wwl13 0 27f
+cwl14 wwl14 0 27f
+cwl15 wwl15 0 27f
+
+* The other amplifiers fire on VCAS and SAE and sit on VREF through their
+* reference devices, so their kick lands on the shared nodes.
+xload0  h0  l0  vref vref sae vcas vddp 0 sense_amp
+xload1  h1  l1  vref vref sae vcas vddp 0 sense_amp
+xload2  h2  l2  vref vref sae vcas vddp 0 sense_amp
+xload3  h3  l3  vref vref sae vcas vddp 0 sense_amp
+xload4  h4  l4  vref vref sae vcas vddp 0 sense_amp
+xload5  h5  l5  vref vref sae vcas vddp 0 sense_amp
+xload6  h6  l6  vref vref sae vcas vddp 0 sense_amp
+xload7  h7  l7  vref vref sae vcas vddp 0 sense_amp
+xload8  h8  l8  vref vref sae vcas vddp 0 sense_amp
+xload9  h9  l9  vref vref sae vcas vddp 0 sense_amp
+xload10 h10 l10 vref vref sae vcas vddp 0 sense_amp
+xload11 h11 l11 vref vref sae vcas vddp 0 sense_amp
+xload12 h12 l12 vref vref sae vcas vddp 0 sense_amp
+xload13 h13 l13 vref vref sae vcas vddp 0 sense_amp
+xload14 h14 l14 vref vref sae vcas vddp 0 sense_amp
+
+* ==============================================================================
+* Stored pattern
+* ==============================================================================
+.ic v(xcol.xcell0.q)=0  v(xcol.xcell1.q)=0  v(xcol.xcell2.q)=0  v(xcol.xcell3.q)=0
+.ic v(xcol.xcell4.q)=0  v(xcol.xcell5.q)={vdda} v(xcol.xcell6.q)=0 v(xcol.xcell7.q)=0
+.ic v(xcol.xcell8.q)=0  v(xcol.xcell9.q)=0  v(xcol.xcell10.q)=0 v(xcol.xcell11.q)=0
+.ic v(xcol.xcell12.q)=0 v(xcol.xcell13.q)=0 v(xcol.xcell14.q)=0 v(xcol.xcell15.q)=0
+.ic v(xcol.xcell0.qb)={vdda}  v(xcol.xcell1.qb)={vdda}  v(xcol.xcell2.qb)={vdda}  v(xcol.xcell3.qb)={vdda}
+.ic v(xcol.xcell4.qb)={vdda}  v(xcol.xcell5.qb)=0       v(xcol.xcell6.qb)={vdda}  v(xcol.xcell7.qb)={vdda}
+.ic v(xcol.xcell8.qb)={vdda}  v(xcol.xcell9.qb)={vdda}  v(xcol.xcell10.qb)={vdda} v(xcol.xcell11.qb)={vdda}
+.ic v(xcol.xcell12.qb)={vdda} v(xcol.xcell13.qb)={vdda} v(xcol.xcell14.qb)={vdda} v(xcol.xcell15.qb)={vdda}
+
+* ==============================================================================
+* Measurements
+* ==============================================================================
+.tran 0.1n {tedge + 67*tck}
+
+* bitline difference at sense enable, held (edge 1) against discharging (edge 2)
+.meas tran rbl_held  find v(xcol.rbl) when v(sae)={vdd/2} rise=1
+.meas tran rbl_fall  find v(xcol.rbl) when v(sae)={vdd/2} rise=2
+.meas tran rbl_diff_mv param='(rbl_held - rbl_fall)*1000'
+
+* differential kick on the inputs while the held read resolves
+.meas tran diff_at_sae find par('v(xcol.rbl)-v(xcol.refn)') when v(sae)={vdd/2} rise=1
+.meas tran diff_max max par('v(xcol.rbl)-v(xcol.refn)') from={tedge + tck} to={tedge + 1.45*tck}
+.meas tran diff_min min par('v(xcol.rbl)-v(xcol.refn)') from={tedge + tck} to={tedge + 1.45*tck}
+.meas tran kick_mv param='max(diff_max - diff_at_sae, diff_at_sae - diff_min)*1000'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata readback.txt v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(dout0)
+.endc
+.end

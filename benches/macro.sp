@@ -1,0 +1,76 @@
+* macro.sp    Whole macro: checkerboard and inverse written and read at 50 MHz
+
+* ==============================================================================
+* Timing and fixture
+* ==============================================================================
+.param tck = 20n
+.param tedge = 10n
+.param tin = {tedge + 5n}
+
+.include benches/macro_fixture.inc
+
+* ==============================================================================
+* Stimulus through kit buffers on the bench supply
+* ==============================================================================
+* Accesses start at edge 2 (50 ns): 16 writes, 16 reads, 16 inverse writes,
+* 16 reads. Inputs change 5 ns after each rising edge.
+vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
+vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
+vslp   sleep_s 0 0
+ven    en_s    0 {vdd}
+vwe    we_s    0 pulse({vdd} 0 {tin + 17*tck} 0.1n 0.1n {16*tck - 0.1n} {32*tck})
+va0    a0_s    0 pulse(0 {vdd} {tin + 2*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
+va1    a1_s    0 pulse(0 {vdd} {tin + 3*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
+va2    a2_s    0 pulse(0 {vdd} {tin + 5*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
+va3    a3_s    0 pulse(0 {vdd} {tin + 9*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
+vinv   inv_s   0 pulse(0 {vdd} {tin + 33*tck} 0.1n 0.1n {40*tck} {80*tck})
+
+xbclk  clk_s   0 0 bench bench clk     sky130_fd_sc_hd__buf_4
+xbrst  rst_s   0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
+xbslp  sleep_s 0 0 bench bench sleep   sky130_fd_sc_hd__buf_2
+xben   en_s    0 0 bench bench en      sky130_fd_sc_hd__buf_2
+xbwe   we_s    0 0 bench bench we      sky130_fd_sc_hd__buf_2
+xba0   a0_s    0 0 bench bench a0      sky130_fd_sc_hd__buf_2
+xba1   a1_s    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
+xba2   a2_s    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
+xba3   a3_s    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
+
+* checkerboard: even bits follow a0, odd bits its complement, both flipped by inv
+xdeven a0_s inv_s 0 0 bench bench even_s sky130_fd_sc_hd__xor2_1
+xdodd  a0_s inv_s 0 0 bench bench odd_s  sky130_fd_sc_hd__xnor2_1
+xbd0   even_s 0 0 bench bench d0  sky130_fd_sc_hd__buf_2
+xbd1   odd_s  0 0 bench bench d1  sky130_fd_sc_hd__buf_2
+xbd2   even_s 0 0 bench bench d2  sky130_fd_sc_hd__buf_2
+xbd3   odd_s  0 0 bench bench d3  sky130_fd_sc_hd__buf_2
+xbd4   even_s 0 0 bench bench d4  sky130_fd_sc_hd__buf_2
+xbd5   odd_s  0 0 bench bench d5  sky130_fd_sc_hd__buf_2
+xbd6   even_s 0 0 bench bench d6  sky130_fd_sc_hd__buf_2
+xbd7   odd_s  0 0 bench bench d7  sky130_fd_sc_hd__buf_2
+xbd8   even_s 0 0 bench bench d8  sky130_fd_sc_hd__buf_2
+xbd9   odd_s  0 0 bench bench d9  sky130_fd_sc_hd__buf_2
+xbd10  even_s 0 0 bench bench d10 sky130_fd_sc_hd__buf_2
+xbd11  odd_s  0 0 bench bench d11 sky130_fd_sc_hd__buf_2
+xbd12  even_s 0 0 bench bench d12 sky130_fd_sc_hd__buf_2
+xbd13  odd_s  0 0 bench bench d13 sky130_fd_sc_hd__buf_2
+xbd14  even_s 0 0 bench bench d14 sky130_fd_sc_hd__buf_2
+xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
+
+* ==============================================================================
+* Run
+* ==============================================================================
+.tran 0.1n {tedge + 66*tck}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata readback.txt v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ i(vvdd) i(vvdda) i(vibias) v(ibias) v(xdut.sae)
++ v(xdut.xrow.pl0) v(xdut.xrow.pl1) v(xdut.xrow.pl2) v(xdut.xrow.pl3)
++ v(xdut.xrow.ph0) v(xdut.xrow.ph1) v(xdut.xrow.ph2) v(xdut.xrow.ph3)
++ v(xdut.rwlen) v(xdut.wwlen)
+.endc
+.end

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# write_netlists.py    Types out the regular column and macro netlists
+# ==============================================================================
+
+import argparse
+import os
+
+WORDS = 16
+BITS = 16
+
+BANNER = """* ==============================================================================
+* {name:<17s}{title}
+* ==============================================================================
+* Written by scripts/write_netlists.py. Edit the script, not this file.
+"""
+
+
+def bus(prefix, count):
+    return " ".join(f"{prefix}{i}" for i in range(count))
+
+
+def continued(words, per_line=16):
+    lines = []
+    for start in range(0, len(words), per_line):
+        lines.append("+ " + " ".join(words[start:start + per_line]))
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Column
+# ------------------------------------------------------------------------------
+
+def column():
+    wordlines = bus("wwl", WORDS).split() + bus("rwl", WORDS).split()
+    text = [BANNER.format(name="column.spice", title="One read/write column of 16 cells")]
+    text.append("\n.subckt column q qb\n" + continued(wordlines)
+                + "\n+ wdata pre_n sae vcas vref vddp vdda vdd vss\n")
+
+    text.append("\n* cells\n")
+    for row in range(WORDS):
+        text.append(f"xcell{row:<2d}  wbl wblb rbl wwl{row:<2d} rwl{row:<2d} vdda vss bitcell\n")
+
+    text.append("""
+* bitline periphery
+xpre     rbl  pre_n vddp                        precharge
+xref     refn pre_n vref vdd vss                ref_sample
+xwrite   wbl  wblb  wdata vddp vss              write_driver
+xsense   hi_n lo_n  rbl refn sae vcas vddp vss  sense_amp
+xlatch   q    qb    hi_n lo_n vddp vss          dout_latch
+
+* estimated wire
+* Bitlines run 16 cell pitches of about 1.4 um on metal 1 beside their
+* neighbours. REFN is routed as a twin of RBL and gets the same estimate.
+cw_rbl   rbl  vss 6f
+cw_refn  refn vss 6f
+cw_wbl   wbl  vss 8f
+cw_wblb  wblb vss 8f
+cw_hi    hi_n vss 1f
+cw_lo    lo_n vss 1f
+
+* one column pitch of every wordline
+""")
+    for name in wordlines:
+        text.append(f"cw_{name:<5s} {name:<5s} vss 0.4f\n")
+    text.append(".ends\n")
+    return "".join(text)
+
+
+# ------------------------------------------------------------------------------
+# Macro
+# ------------------------------------------------------------------------------
+
+def macro():
+    wordlines = bus("wwl", WORDS).split() + bus("rwl", WORDS).split()
+    ports = ("clk reset_n sleep ready en we " + bus("a", 4) + " " + bus("d", BITS) + " "
+             + bus("dout", BITS) + " ibias vref vdd vdda vss").split()
+    text = [BANNER.format(name="wakesram.spice", title="16 x 16 8T SRAM macro, power-gated periphery")]
+    text.append("\n.subckt wakesram\n" + continued(ports) + "\n")
+
+    text.append("""
+* ------------------------------------------------------------------------------
+* Always-on domain
+* ------------------------------------------------------------------------------
+xseq     clk reset_n sleep seq_ready hdr_n seq_iso seq_rst bias_en boost vdd vss wake_seq
+
+* buf_4 for 32 wordline clamps, 16 output gates and the PRE_N gate
+xbuf_iso seq_iso   vss vss vdd vdd iso      sky130_fd_sc_hd__buf_4
+xbuf_rst seq_rst   vss vss vdd vdd peri_rst sky130_fd_sc_hd__buf_2
+xbuf_rdy seq_ready vss vss vdd vdd ready    sky130_fd_sc_hd__buf_2
+
+xhdr     vddp hdr_n vdd vss header
+
+* ------------------------------------------------------------------------------
+* Gated periphery
+* ------------------------------------------------------------------------------
+""")
+    control_ports = (bus("ra", 4) + " " + bus("wd", BITS)
+                     + " rwlen wwlen pre_n clkb rd clk en we " + bus("a", 4) + " " + bus("d", BITS)
+                     + " ready sleep peri_rst iso vddp vss control").split()
+    text.append("xctl\n" + continued(control_ports) + "\n")
+    text.append("xrow\n" + continued(wordlines + bus("ra", 4).split()
+                                      + "rwlen wwlen iso vddp vss row_decoder".split()) + "\n")
+    text.append("""xbias    vcas ibias bias_en boost vddp vss bias
+xsae     sae clkb rd vcas vddp vss sae_delay
+
+* VDDP decoupling, 12 x 50 um2 of gate for about 5 pF
+""")
+    for index in range(12):
+        text.append(f"xcap{index:<2d}   vss vddp vss vss sky130_fd_pr__nfet_01v8 w=10 l=5"
+                    " ad=2.9 as=2.9 pd=20.58 ps=20.58\n")
+
+    text.append("""
+* estimated wire across 16 columns
+cw_vddp  vddp  vss 1p
+cw_vref  vref  vss 30f
+cw_vcas  vcas  vss 30f
+cw_pre   pre_n vss 40f
+cw_sae   sae   vss 40f
+cw_clkb  clkb  vss 30f
+cw_iso   iso   vss 40f
+
+* ------------------------------------------------------------------------------
+* Columns and output isolation
+* ------------------------------------------------------------------------------
+""")
+    for bit in range(BITS):
+        words = [f"q{bit}", f"qb{bit}"] + wordlines + f"wd{bit} pre_n sae vcas vref vddp vdda vdd vss column".split()
+        text.append(f"xcol{bit}\n" + continued(words) + "\n")
+    text.append("\n")
+    for bit in range(BITS):
+        text.append(f"xiso{bit:<2d}   dout{bit:<2d} qb{bit:<2d} iso vdd vss iso_out\n")
+    text.append(".ends\n")
+    return "".join(text)
+
+
+# ------------------------------------------------------------------------------
+# Stored checkerboard
+# ------------------------------------------------------------------------------
+
+def checkerboard():
+    text = [BANNER.format(name="checkerboard.ic", title="Macro array holding the checkerboard")]
+    text.append("* Bit j of word i is set when i + j is odd.\n")
+    for bit in range(BITS):
+        for row in range(WORDS):
+            cell = f"xdut.xcol{bit}.xcell{row}"
+            if (row + bit) % 2:
+                text.append(f".ic v({cell}.q)={{vdda}} v({cell}.qb)=0\n")
+            else:
+                text.append(f".ic v({cell}.q)=0 v({cell}.qb)={{vdda}}\n")
+    return "".join(text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=os.path.join(os.path.dirname(__file__), ".."))
+    args = parser.parse_args()
+    for name, writer in (("spice/column.spice", column), ("spice/wakesram.spice", macro),
+                         ("benches/checkerboard.ic", checkerboard)):
+        path = os.path.join(args.root, name)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(writer())
+
+
+if __name__ == "__main__":
+    main()

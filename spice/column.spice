@@ -1,0 +1,79 @@
+* ==============================================================================
+* column.spice     One read/write column of 16 cells
+* ==============================================================================
+* Written by scripts/write_netlists.py. Edit the script, not this file.
+
+.subckt column q qb
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wdata pre_n sae vcas vref vddp vdda vdd vss
+
+* cells
+xcell0   wbl wblb rbl wwl0  rwl0  vdda vss bitcell
+xcell1   wbl wblb rbl wwl1  rwl1  vdda vss bitcell
+xcell2   wbl wblb rbl wwl2  rwl2  vdda vss bitcell
+xcell3   wbl wblb rbl wwl3  rwl3  vdda vss bitcell
+xcell4   wbl wblb rbl wwl4  rwl4  vdda vss bitcell
+xcell5   wbl wblb rbl wwl5  rwl5  vdda vss bitcell
+xcell6   wbl wblb rbl wwl6  rwl6  vdda vss bitcell
+xcell7   wbl wblb rbl wwl7  rwl7  vdda vss bitcell
+xcell8   wbl wblb rbl wwl8  rwl8  vdda vss bitcell
+xcell9   wbl wblb rbl wwl9  rwl9  vdda vss bitcell
+xcell10  wbl wblb rbl wwl10 rwl10 vdda vss bitcell
+xcell11  wbl wblb rbl wwl11 rwl11 vdda vss bitcell
+xcell12  wbl wblb rbl wwl12 rwl12 vdda vss bitcell
+xcell13  wbl wblb rbl wwl13 rwl13 vdda vss bitcell
+xcell14  wbl wblb rbl wwl14 rwl14 vdda vss bitcell
+xcell15  wbl wblb rbl wwl15 rwl15 vdda vss bitcell
+
+* bitline periphery
+xpre     rbl  pre_n vddp                        precharge
+xref     refn pre_n vref vdd vss                ref_sample
+xwrite   wbl  wblb  wdata vddp vss              write_driver
+xsense   hi_n lo_n  rbl refn sae vcas vddp vss  sense_amp
+xlatch   q    qb    hi_n lo_n vddp vss          dout_latch
+
+* estimated wire
+* Bitlines run 16 cell pitches of about 1.4 um on metal 1 beside their
+* neighbours. REFN is routed as a twin of RBL and gets the same estimate.
+cw_rbl   rbl  vss 6f
+cw_refn  refn vss 6f
+cw_wbl   wbl  vss 8f
+cw_wblb  wblb vss 8f
+cw_hi    hi_n vss 1f
+cw_lo    lo_n vss 1f
+
+* one column pitch of every wordline
+cw_wwl0  wwl0  vss 0.4f
+cw_wwl1  wwl1  vss 0.4f
+cw_wwl2  wwl2  vss 0.4f
+cw_wwl3  wwl3  vss 0.4f
+cw_wwl4  wwl4  vss 0.4f
+cw_wwl5  wwl5  vss 0.4f
+cw_wwl6  wwl6  vss 0.4f
+cw_wwl7  wwl7  vss 0.4f
+cw_wwl8  wwl8  vss 0.4f
+cw_wwl9  wwl9  vss 0.4f
+cw_wwl10 wwl10 vss 0.4f
+cw_wwl11 wwl11 vss 0.4f
+cw_wwl12 wwl12 vss 0.4f
+cw_wwl13 wwl13 vss 0.4f
+cw_wwl14 wwl14 vss 0.4f
+cw_wwl15 wwl15 vss 0.4f
+cw_rwl0  rwl0  vss 0.4f
+cw_rwl1  rwl1  vss 0.4f
+cw_rwl2  rwl2  vss 0.4f
+cw_rwl3  rwl3  vss 0.4f
+cw_rwl4  rwl4  vss 0.4f
+cw_rwl5  rwl5  vss 0.4f
+cw_rwl6  rwl6  vss 0.4f
+cw_rwl7  rwl7  vss 0.4f
+cw_rwl8  rwl8  vss 0.4f
+cw_rwl9  rwl9  vss 0.4f
+cw_rwl10 rwl10 vss 0.4f
+cw_rwl11 rwl11 vss 0.4f
+cw_rwl12 rwl12 vss 0.4f
+cw_rwl13 rwl13 vss 0.4f
+cw_rwl14 rwl14 vss 0.4f
+cw_rwl15 rwl15 vss 0.4f
+.ends

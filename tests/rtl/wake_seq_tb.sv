@@ -1,0 +1,263 @@
+// ==============================================================================
+// wake_seq_tb.sv    Self-checking testbench for the wake sequencer
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module wake_seq_tb;
+
+    localparam real PERIOD = 20.0;
+    localparam real SETTLE = 5.0;
+
+    logic clk     = 1'b0;
+    logic reset_n = 1'b1;
+    logic sleep   = 1'b1;
+
+    logic ready;
+    logic hdr_n;
+    logic iso;
+    logic peri_rst;
+    logic bias_en;
+    logic boost;
+
+    integer passed   = 0;
+    integer failed   = 0;
+    integer unknowns = 0;
+
+    wake_seq dut (
+        .clk      (clk),
+        .reset_n  (reset_n),
+        .sleep    (sleep),
+        .ready    (ready),
+        .hdr_n    (hdr_n),
+        .iso      (iso),
+        .peri_rst (peri_rst),
+        .bias_en  (bias_en),
+        .boost    (boost)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ---------------------------------------------------------------------------
+    // Reference model
+    // ---------------------------------------------------------------------------
+
+    typedef enum logic [1:0] {ACTIVE, ISOLATED, ASLEEP, WAKING} state_t;
+
+    state_t model_state;
+    logic   model_iso;
+    logic   model_boost;
+
+    function automatic state_t next_state(state_t state, logic request);
+        if (request) begin
+            if (state == ISOLATED || state == ASLEEP) return ASLEEP;
+            return ISOLATED;
+        end
+        if (state == ISOLATED || state == ASLEEP) return WAKING;
+        return ACTIVE;
+    endfunction
+
+    always @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            model_state <= ASLEEP;
+            model_boost <= 1'b0;
+        end else begin
+            model_state <= next_state(model_state, sleep);
+            model_boost <= next_state(model_state, sleep) == WAKING;
+        end
+    end
+
+    always @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            model_iso   <= 1'b1;
+        end else begin
+            model_iso   <= model_state != ACTIVE;
+            model_boost <= 1'b0;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Checks
+    // ---------------------------------------------------------------------------
+
+    task automatic check(input string name, input logic actual, input logic expected);
+        if (actual !== 1'b0 && actual !== 1'b1) begin
+            unknowns = unknowns + 1;
+            failed   = failed + 1;
+            $display("FAIL %0t %s is %b, expected %b", $time, name, actual, expected);
+        end else if (actual !== expected) begin
+            failed = failed + 1;
+            $display("FAIL %0t %s is %b, expected %b", $time, name, actual, expected);
+        end else begin
+            passed = passed + 1;
+        end
+    endtask
+
+    task automatic check_outputs();
+        check("ready",    ready,    model_state == ACTIVE);
+        check("hdr_n",    hdr_n,    model_state == ASLEEP);
+        check("bias_en",  bias_en,  model_state != ASLEEP);
+        check("iso",      iso,      model_iso);
+        check("peri_rst", peri_rst, model_iso);
+        check("boost",    boost,    model_boost);
+    endtask
+
+    // Compare once after every clock edge, and at once on a reset.
+    always @(clk) begin
+        #(SETTLE);
+        check_outputs();
+    end
+
+    always @(negedge reset_n) begin
+        #(SETTLE);
+        check_outputs();
+    end
+
+    // ---------------------------------------------------------------------------
+    // Edge rules
+    // ---------------------------------------------------------------------------
+
+    // Falling-edge outputs must never move while clk is high, and the
+    // rising-edge outputs never while it is low, except on a reset.
+    always @(iso or peri_rst) begin
+        if (reset_n === 1'b1 && $time > 0) check("iso edge", clk, 1'b0);
+    end
+
+    always @(ready or hdr_n or bias_en) begin
+        if (reset_n === 1'b1 && $time > 0) check("state edge", clk, 1'b1);
+    end
+
+    // One boost pulse of half a period for every entry to WAKING.
+    realtime boost_rise = -1.0;
+
+    always @(posedge boost) begin
+        if (boost === 1'b1) boost_rise = $realtime;
+    end
+
+    always @(negedge boost) begin
+        if (boost !== 1'b0 || boost_rise < 0.0) begin
+            boost_rise = -1.0;
+        end else if ($realtime - boost_rise < PERIOD / 2 - 1.5 || $realtime - boost_rise > PERIOD / 2 + 1.5) begin
+            failed = failed + 1;
+            $display("FAIL %0t boost pulse of %0.2f ns", $time, $realtime - boost_rise);
+        end else begin
+            passed = passed + 1;
+        end
+        boost_rise = -1.0;
+    end
+
+    // The gated clock must stay still in ASLEEP with sleep high.
+    integer gated_edges;
+
+    always @(dut.gated_clk) gated_edges = gated_edges + 1;
+
+    task automatic expect_gate_closed(input integer cycles);
+        @(negedge clk);
+        #2 gated_edges = 0;
+        repeat (cycles) @(posedge clk);
+        if (gated_edges != 0) begin
+            failed = failed + 1;
+            $display("FAIL %0t gated clock moved %0d times while asleep", $time, gated_edges);
+        end else begin
+            passed = passed + 1;
+        end
+    endtask
+
+    // ---------------------------------------------------------------------------
+    // Stimulus
+    // ---------------------------------------------------------------------------
+
+    // sleep is driven like a flop output, 2 ns after the rising edge.
+    task automatic drive(input logic value, input integer cycles);
+        repeat (cycles) begin
+            @(posedge clk);
+            #2 sleep = value;
+        end
+    endtask
+
+    task automatic expect_state(input state_t state);
+        if (model_state != state) begin
+            failed = failed + 1;
+            $display("FAIL %0t reference model in %s, expected %s", $time,
+                     model_state.name(), state.name());
+        end else begin
+            passed = passed + 1;
+        end
+    endtask
+
+    integer seed = 7;
+    integer cycle;
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+
+        // Power-up in reset
+        #1 reset_n = 1'b0;
+        #(3 * PERIOD + 2);
+        reset_n = 1'b1;
+        expect_state(ASLEEP);
+        expect_gate_closed(4);
+
+        // Wake from ASLEEP
+        drive(1'b0, 1);
+        @(posedge clk) #1 expect_state(WAKING);
+        @(posedge clk) #1 expect_state(ACTIVE);
+        drive(1'b0, 3);
+
+        // One-cycle pulse from ACTIVE
+        drive(1'b1, 1);
+        drive(1'b0, 1);
+        #1 expect_state(ISOLATED);
+        @(posedge clk) #1 expect_state(WAKING);
+        @(posedge clk) #1 expect_state(ACTIVE);
+        drive(1'b0, 2);
+
+        // Full sleep and gate closed
+        drive(1'b1, 3);
+        #1 expect_state(ASLEEP);
+        expect_gate_closed(4);
+
+        // Sleep again from WAKING, then release from ISOLATED
+        drive(1'b0, 1);
+        drive(1'b1, 1);
+        #1 expect_state(WAKING);
+        drive(1'b0, 1);
+        #1 expect_state(ISOLATED);
+        @(posedge clk) #1 expect_state(WAKING);
+        @(posedge clk) #1 expect_state(ACTIVE);
+        drive(1'b0, 2);
+
+        // Reset while the gate is closed
+        drive(1'b1, 4);
+        #1 expect_state(ASLEEP);
+        #7 reset_n = 1'b0;
+        #(2 * PERIOD);
+        @(negedge clk) #5 reset_n = 1'b1;
+        expect_state(ASLEEP);
+        expect_gate_closed(3);
+        drive(1'b0, 1);
+        @(posedge clk) #1 expect_state(WAKING);
+        @(posedge clk) #1 expect_state(ACTIVE);
+
+        // Reset while ACTIVE, released with sleep low
+        drive(1'b0, 2);
+        #7 reset_n = 1'b0;
+        #(PERIOD);
+        @(negedge clk) #5 reset_n = 1'b1;
+        @(posedge clk) #1 expect_state(WAKING);
+        @(posedge clk) #1 expect_state(ACTIVE);
+
+        // Random sleep requests
+        for (cycle = 0; cycle < 400; cycle = cycle + 1) begin
+            drive(($random(seed) & 3) == 0 ? ~sleep : sleep, 1);
+        end
+
+        drive(1'b0, 3);
+        @(negedge clk);
+        #(PERIOD);
+        $display("unknown outputs: %0d", unknowns);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule
