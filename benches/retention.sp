@@ -7,8 +7,11 @@
 * and the checkerboard held. SLEEP falls after edge 2: writes at edges 3 and 4
 * (READY low) must be ignored, edges 5 to 20 read every word, edges 21 to 36
 * write the inverse. SLEEP rises before edge 37, whose write must be ignored,
-* and the macro sleeps from edge 38 to edge 239. Writes are presented through
-* the sleep and the second wake, then edges 241 to 256 read every word.
+* and the macro sleeps from edge 38 to edge 103. Writes are presented through
+* the sleep and the second wake, then edges 105 to 120 read every word.
+* VDDP takes tens of microseconds to decay at ff, but the header passes only a
+* few nA at any VDDP, so the sleep current is taken over the last microsecond
+* before the second release without waiting for VDDP to settle.
 .param tck = 20n
 .param tedge = 10n
 .param tin = {tedge + 5n}
@@ -24,11 +27,11 @@ vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 pwl(0 {vdd} {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
 +                    {tin + 36*tck} 0 {tin + 36*tck + 0.1n} {vdd}
-+                    {tin + 238*tck} {vdd} {tin + 238*tck + 0.1n} 0)
++                    {tin + 102*tck} {vdd} {tin + 102*tck + 0.1n} 0)
 ven    en_s    0 {vdd}
 vwe    we_s    0 pwl(0 {vdd} {tin + 4*tck} {vdd} {tin + 4*tck + 0.1n} 0
 +                    {tin + 20*tck} 0 {tin + 20*tck + 0.1n} {vdd}
-+                    {tin + 240*tck} {vdd} {tin + 240*tck + 0.1n} 0)
++                    {tin + 104*tck} {vdd} {tin + 104*tck + 0.1n} 0)
 va0    a0_s    0 pulse(0 {vdd} {tin + 5*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
 va1    a1_s    0 pulse(0 {vdd} {tin + 6*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
 va2    a2_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
@@ -70,7 +73,7 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * Run
 * ==============================================================================
-.tran 0.2n {tedge + 257*tck}
+.tran 0.2n {tedge + 121*tck}
 
 .control
 set wr_singlescale

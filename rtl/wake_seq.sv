@@ -39,8 +39,8 @@ module wake_seq (
     // State register
     // ---------------------------------------------------------------------------
 
-    // One-hot, one flop a state. ready and hdr_n are taken straight from
-    // their state flops to avoid decode glitches on the outputs.
+    // One-hot, one flop a state. ready, hdr_n and boost are taken straight
+    // from their state flops to avoid decode glitches on the outputs.
 
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -62,17 +62,14 @@ module wake_seq (
 
     logic iso_q;
     logic peri_rst_q;
-    logic waking_fall;
 
     always_ff @(negedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
-            iso_q       <= 1'b1;
-            peri_rst_q  <= 1'b1;
-            waking_fall <= 1'b0;
+            iso_q      <= 1'b1;
+            peri_rst_q <= 1'b1;
         end else begin
-            iso_q       <= ~active;
-            peri_rst_q  <= ~active;
-            waking_fall <= waking;
+            iso_q      <= ~active;
+            peri_rst_q <= ~active;
         end
     end
 
@@ -85,9 +82,6 @@ module wake_seq (
     assign bias_en  = ~asleep;
     assign iso      = iso_q;
     assign peri_rst = peri_rst_q;
-
-    // waking rises at a rising edge and waking_fall follows it at the next
-    // falling edge, so only one input of the gate moves at a time.
-    assign boost    = waking & ~waking_fall;
+    assign boost    = waking;
 
 endmodule

@@ -251,7 +251,7 @@ def wlen_margin_ns(signals, vdd, performed, period):
 SUPPLIES = (("vdd", "i_vvdd"), ("vdda", "i_vvdda"), ("ibias", "i_vibias"), ("vref", "i_vvref"))
 
 
-def supply_power(signals, names=("vdd", "vdda", "ibias")):
+def supply_power(signals, names=("vdd", "vdda", "ibias", "vref")):
     """Power drawn by the macro from the named supplies (sources report current into +)."""
     total = np.zeros_like(signals["time"])
     for node, current in SUPPLIES:

@@ -1,5 +1,5 @@
 * ==============================================================================
-* bias.spice    Cascode bias mirror with wake boost
+* bias.spice    VCAS bias mirror with wake boost
 * ==============================================================================
 
 .subckt bias vcas ibias bias_en boost vddp vss
@@ -19,71 +19,57 @@ xmbo_n boost_n  boost   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * Input switch and diode
 * ------------------------------------------------------------------------------
-xmswitch ibias bias_en vcas vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+* IBIAS enters the diode drain directly and the switch only closes the gate
+* connection, so it carries no DC current. As a series pass device its source
+* sat at VCAS, body effect left it no overdrive at ss, and IBIAS fell to 7.8 uA.
+xmswitch vcas  bias_en ibias vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one tenth of the amplifier current source
+xmdiode  ibias vcas    vss   vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one twentieth of the amplifier cascode
-xmdiode  vcas  vcas    foot vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica of the amplifier tail switch at the same current density
-xmfoot   foot  bias_en vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Clamp
 * ------------------------------------------------------------------------------
+* minimum, VCAS only has to be held low
 xmclamp vcas enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Wake boost
 * ------------------------------------------------------------------------------
-* About sixteen times IBIAS into sixteen copies of the diode, so the boosted
-* level lands near the final one. The copies are separate 1 um devices, because
+* About ten times IBIAS into ten copies of the diode, so the boosted level
+* lands near the final one at ss. The copies are separate 1 um devices, because
 * one wide device sits on a lower threshold and would pull the level down.
-xmbsrc   vcas   boost_n vddp  vddp sky130_fd_pr__pfet_01v8 w=1.2 l=0.5
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmbsrc   xdrain boost_n vddp  vddp sky130_fd_pr__pfet_01v8 w=4.1 l=0.5
++ ad=1.189 as=1.189 pd=8.78 ps=8.78
 xmbsw    vcas   boost   xdrain vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmxdio0  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio0  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio1  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio1  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio2  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio2  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio3  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio3  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio4  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio4  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio5  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio5  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio6  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio6  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio7  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio7  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio8  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio8  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio9  xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xmxdio9  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio10 xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio11 xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio12 xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio13 xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio14 xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio15 xdrain vcas    xfoot  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxfoot  xfoot  boost   vss    vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15
-+ ad=1.949 as=1.949 pd=14.06 ps=14.06
 
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-* Sixteen 15 um2 gates rather than a few long ones, so the channel follows
-* within the kick. About 2 pF holds the kick of 16 firing cascodes under 30 mV.
+* four 15 um2 gates rather than one long one, so the channel follows the kick
 xmdec0  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdec1  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
@@ -91,29 +77,5 @@ xmdec1  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 xmdec2  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdec3  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec4  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec5  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec6  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec7  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec8  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec9  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec10 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec11 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec12 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec13 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec14 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdec15 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 * Storage latch
 * ------------------------------------------------------------------------------
-* Pull-ups are drawn at L=0.2 because an L=0.15 PMOS leaks about 400 times
-* more at ff and 85 C, which alone would take the array past its sleep budget.
+* Pull-ups are drawn at L=0.2. At L=0.15 the off pull-up dominated the hold
+* current and cost 0.95 uA across the array at ff and 85 C.
 xpu_q   q    qb   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2
 + ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xpu_qb  qb   q    vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.2

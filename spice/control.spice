@@ -10,7 +10,8 @@
 * Clock buffer
 * ------------------------------------------------------------------------------
 
-* clkbuf_8 for 28 flop clocks, the sense delay and about 40 fF of wire
+* clkbuf_8 for 24 flop clocks, the replica pulse, the sense delay and about
+* 40 fF of wire
 xclk  clk vss vss vddp vddp clkb sky130_fd_sc_hd__clkbuf_8
 
 * ------------------------------------------------------------------------------
@@ -114,7 +115,7 @@ crw   rise_line vss 10f
 
 * wlen waits for both replica lines, then a margin buffer
 xrdone fall_line rise_line vss vss vddp vddp rep_done sky130_fd_sc_hd__and2b_1
-xmarg  rep_done            vss vss vddp vddp wlen_raw sky130_fd_sc_hd__clkdlybuf4s25_1
+xmarg  rep_done            vss vss vddp vddp wlen_raw sky130_fd_sc_hd__buf_1
 
 * wlen falls with the clock, so no wordline outlives its address
 xwl   wlen_raw clkb vss vss vddp vddp wlen  sky130_fd_sc_hd__and2_2

@@ -7,23 +7,27 @@
 * ------------------------------------------------------------------------------
 * Starved ramp
 * ------------------------------------------------------------------------------
-* The ramp node is reset high while CLKB is low and discharged by a copy of the
-* bias diode and its foot when CLKB rises, so the delay is set by IBIAS and the
-* ramp capacitance rather than by the process.
+* The ramp is reset high while CLKB is low and discharged by a copy of the bias
+* diode once CLKB rises, so the delay follows IBIAS rather than the process.
+* restores the ramp well inside the low phase
 xmreset ramp    clkb vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same geometry as the bias diode, about 10 uA
 xmsink  ramp    vcas sink vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmstart sink    clkb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gate capacitance stays in inversion over the whole ramp
-xmramp  vss     ramp vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=2.0
+* wide, so the sink keeps nearly all of the ramp as drain voltage
+xmstart sink    clkb vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ramp capacitance, 3 um2 of gate for about 25 fF
+xmramp  vss     ramp vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=1.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Gate and drive
 * ------------------------------------------------------------------------------
-xtrip   ramp                vss vss vddp vddp fire sky130_fd_sc_hd__inv_1
-xgate   fire rd             vss vss vddp vddp sae_n sky130_fd_sc_hd__nand2_1
-xdrive  sae_n               vss vss vddp vddp sae  sky130_fd_sc_hd__clkinv_8
+xtrip   ramp ramp vss vss vddp vddp fire sky130_fd_sc_hd__nand2_1
+* RD is valid long before the ramp trips, so no glitch reaches SAE
+xgate   fire rd vss vss vddp vddp sae_n sky130_fd_sc_hd__nand2_1
+* 16 amplifier tails and about 30 fF of wire
+xdrive  sae_n   vss vss vddp vddp sae   sky130_fd_sc_hd__clkinv_8
 .ends

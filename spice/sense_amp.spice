@@ -1,5 +1,5 @@
 * ==============================================================================
-* sense_amp.spice    Single-ended cascoded-tail dynamic latch
+* sense_amp.spice    Single-ended dynamic latch with biased tail
 * ==============================================================================
 
 .subckt sense_amp hi_n lo_n rbl refn sae vcas vddp vss
@@ -7,17 +7,20 @@
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-* wide switch so nearly all of the headroom is left to the cascode
-xmtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
+* The switch sits above the VCAS device, so the biased channel stays formed
+* through reset. With the order reversed every firing pulled about 60 mV off
+* VCAS at ss and cost 0.4 ns in the decision.
+* wide, so the current source keeps the headroom
+xmtail source sae  tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* twenty times the bias diode, 300 to 400 uA over the corners
-xmcas source vcas tail vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ten times the bias diode
+xmcas  tail   vcas vss  vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* 2 um2 a device for about 4 mV of pair offset sigma
+* 2 um2 each, about 4 mV of pair Vth sigma
 xmin_hi drain_hi rbl  source vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmin_lo drain_lo refn source vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
@@ -26,18 +29,21 @@ xmin_lo drain_lo refn source vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-xmn_hi hi_n lo_n drain_hi vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+* 1.2 um2, divided by the pair gain before it reaches the input
+xmn_hi hi_n lo_n drain_hi vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_lo lo_n hi_n drain_lo vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 um2, reaches the input with little attenuation, so the largest term
+xmp_hi hi_n lo_n vddp vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_lo lo_n hi_n drain_lo vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+xmp_lo lo_n hi_n vddp vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_hi hi_n lo_n vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.3
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_lo lo_n hi_n vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.3
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
+* small, the low phase leaves ample time to restore
 xmr_hi  hi_n     sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmr_lo  lo_n     sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.5 l=0.15

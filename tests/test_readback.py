@@ -194,10 +194,11 @@ def supplies(signals, vdd_ua, vdda_ua, ibias_ua=0.0, vref_ua=0.0):
 
 
 def test_read_energy_of_constant_current():
-    # 1 mA from 1.8 V over a 20 ns cycle is 36 pJ, plus 10 uA into 0.5 V
-    signals = supplies(build(WRITE_READ), 1000.0, 0.0, ibias_ua=10.0)
+    # 1 mA from 1.8 V over a 20 ns cycle is 36 pJ, plus 10 uA into 0.5 V and
+    # 50 uA from VREF at 1.72 V
+    signals = supplies(build(WRITE_READ), 1000.0, 0.0, ibias_ua=10.0, vref_ua=50.0)
     reads = readback.scoreboard(signals, VDD)
-    assert readback.read_energy_pj(signals, reads) == pytest.approx(36.0 + 0.1, rel=1e-3)
+    assert readback.read_energy_pj(signals, reads) == pytest.approx(36.0 + 0.1 + 1.72, rel=1e-3)
 
 
 def test_sleep_current_sums_every_supply():

@@ -49,13 +49,6 @@ def test_bad_netlist_fails(tmp_path, name, message):
 # Full flow on the kit
 # ------------------------------------------------------------------------------
 
-needs_flow = pytest.mark.skipif(
-    shutil.which("yosys") is None or not os.environ.get("PDK_ROOT"),
-    reason="needs yosys and the kit under PDK_ROOT",
-)
-
-
-@needs_flow
 def test_wake_seq_builds():
     result = subprocess.run(["bash", "scripts/build_wake_seq.sh"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

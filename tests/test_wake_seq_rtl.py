@@ -13,13 +13,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
-pytestmark = pytest.mark.skipif(
-    shutil.which("iverilog") is None or not KIT_VERILOG.is_dir(),
-    reason="needs iverilog and the kit's Verilog models",
-)
+
+def test_tools_are_present():
+    # a missing simulator or kit must fail the suite, never skip it
+    assert shutil.which("iverilog") and shutil.which("vvp") and shutil.which("yosys")
+    assert KIT_VERILOG.is_dir()
 
 
-def run_bench(design, tag, tmp_path):
+def run_bench(design, tag, tmp_path, expect_pass=True):
     program = tmp_path / f"wake_seq_{tag}.vvp"
     sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", design,
                ROOT / "tests" / "rtl" / "wake_seq_tb.sv"]
@@ -35,16 +36,52 @@ def run_bench(design, tag, tmp_path):
 
     passed, failed = map(int, re.findall(r"\d+", summary[-1]))
     failures = "\n".join(line for line in lines if line.startswith("FAIL"))
+    if not expect_pass:
+        return failed, failures
     assert int(unknown.group(1)) == 0, failures
     assert failed == 0, failures
     assert passed > 1000
+    return failed, failures
 
 
 def test_rtl(tmp_path):
     run_bench(ROOT / "rtl" / "wake_seq.sv", "rtl", tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="needs yosys")
 def test_mapped_netlist(tmp_path):
     subprocess.run(["bash", "scripts/build_wake_seq.sh"], check=True, cwd=ROOT)
     run_bench(ROOT / "build" / "rtl" / "wake_seq.v", "mapped", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Broken designs
+# ------------------------------------------------------------------------------
+# Deliberate test bugs. Each replacement is applied to a copy of the RTL in a
+# temporary folder, and the testbench must report the named output.
+
+@pytest.mark.parametrize("tag, original, broken, message", [
+    ("reset_state", "asleep   <= 1'b1;", "asleep   <= 1'b0;", "hdr_n"),
+    ("iso_edge",    "negedge gated_clk or", "posedge gated_clk or", "iso"),
+    ("boost_short", "assign boost    = waking;", "assign boost    = waking & clk;", "boost"),
+    ("gate_open",   "~(asleep & sleep)", "1'b1", "gated clock moved"),
+])
+def test_broken_design_fails(tmp_path, tag, original, broken, message):
+    text = (ROOT / "rtl" / "wake_seq.sv").read_text()
+    assert original in text
+    design = tmp_path / f"wake_seq_{tag}.sv"
+    design.write_text(text.replace(original, broken, 1))
+    failed, failures = run_bench(design, tag, tmp_path, expect_pass=False)
+    assert failed > 0
+    assert message in failures
+
+
+def test_garbled_design_fails(tmp_path):
+    design = tmp_path / "wake_seq_garbled.sv"
+    design.write_text((ROOT / "rtl" / "wake_seq.sv").read_text().replace("endmodule", "", 1))
+    with pytest.raises(subprocess.CalledProcessError):
+        run_bench(design, "garbled", tmp_path)
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        run_bench(tmp_path / "absent.sv", "missing", tmp_path)

@@ -45,6 +45,9 @@ cwblb   wblb vss 8f
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* Gear integration, because trapezoidal ringing in a source current can swamp
+* a nanoamp average.
+option method=gear
 save i(vvdda) v(vdda) v(wbl) v(wblb) v(rbl) v(xc1.q) v(xc1.qb) v(xc0.q) v(xc0.qb)
 tran 0.05n 20n
 meas tran i_hold  avg i(vvdda) from=15n to=20n

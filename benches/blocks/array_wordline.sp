@@ -56,8 +56,9 @@ vwwlen  wwlen_in 0 pwl(0 0 32.8n 0 32.9n {vdd} 36n {vdd} 36.1n 0 42.8n 0 42.9n {
 viso    iso_in   0 pwl(0 0 47.5n 0 47.6n {vdd} 63n {vdd} 63.1n 0)
 xbclk   clk_in   vss vss vbench vbench clk   sky130_fd_sc_hd__buf_4
 xbaddr  addr_in  vss vss vbench vbench d     sky130_fd_sc_hd__buf_4
-xbrwlen rwlen_in vss vss vbench vbench rwlen sky130_fd_sc_hd__buf_8
-xbwwlen wwlen_in vss vss vbench vbench wwlen sky130_fd_sc_hd__buf_8
+* enables from and2_4 as in the control
+xbrwlen rwlen_in vbench vss vss vbench vbench rwlen sky130_fd_sc_hd__and2_4
+xbwwlen wwlen_in vbench vss vss vbench vbench wwlen sky130_fd_sc_hd__and2_4
 xbiso   iso_in   vss vss vbench vbench iso   sky130_fd_sc_hd__buf_2
 
 * address flops as in the control

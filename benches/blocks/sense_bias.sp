@@ -30,6 +30,8 @@ xbo    bo_in 0 0 vdd vdd boost   sky130_fd_sc_hd__buf_2
 xbias  vcas ibias bias_en boost vddp 0 bias
 * estimated VCAS wire across 16 columns
 cvcas  vcas 0 20f
+* idle SAE delay as the remaining VCAS load
+xdelay sae_idle 0 0 vcas vddp 0 sae_delay
 
 * ==============================================================================
 * Sixteen amplifiers firing together
@@ -102,10 +104,6 @@ meas tran vcas_final_v find v(vcas) at=59.5n
 meas tran wake_high_v max v(vcas) from=22n to=59.5n
 meas tran wake_low_v min v(vcas) from=22n to=59.5n
 meas tran vcas_min_v min v(vcas) from=60n to=66n
-foreach tp 5n 10n 15n 20n 21.9n 22.3n 23n 25n 30n 40n 50n
-  meas tran probe find v(vcas) at=$tp
-  echo "probe $tp $&probe"
-end
 let vcas_wake_error_mv = max(wake_high_v - vcas_final_v, vcas_final_v - wake_low_v) * 1000
 let vcas_kick_mv = (vcas_final_v - vcas_min_v) * 1000
 print vcas_final_v vcas_wake_error_mv vcas_kick_mv

@@ -19,10 +19,9 @@ xmref  pgate pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xmsrc  ibias pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias  vcas ibias bias_en boost vddp 0 bias
 
-vbe    be_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
-xbe    be_in 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
-vbo    bo_in 0 pwl(0 0 0.2n 0 0.3n {vdd} 10.2n {vdd} 10.3n 0)
-xbo    bo_in 0 0 bench bench boost   sky130_fd_sc_hd__buf_2
+* enabled from the operating point, so no wake transient is simulated
+xbe    bench 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
+xbo    0     0 0 bench bench boost   sky130_fd_sc_hd__buf_2
 
 * ==============================================================================
 * Inputs on an estimated bitline impedance
@@ -42,7 +41,7 @@ clow   low  0 25f
 * ==============================================================================
 * Sense enable
 * ==============================================================================
-vsae   sae_in 0 pwl(0 0 30n 0 30.1n {vdd} 32n {vdd} 32.1n 0)
+vsae   sae_in 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0)
 xsae   sae_in 0 0 bench bench sae sky130_fd_sc_hd__buf_4
 
 * ==============================================================================
@@ -63,17 +62,24 @@ cneg_lo neg_lo 0 2f
 * ==============================================================================
 * Measurements
 * ==============================================================================
-.tran 5p 33n
-.save v(sae) v(pos_hi) v(pos_lo) v(neg_hi) v(neg_lo) v(vcas)
+.tran 0.05n 5n
+.save v(sae) v(pos_hi) v(pos_lo) v(neg_hi) v(neg_lo) v(vcas) v(vddp)
 
-.meas tran decision_pos_ns trig v(sae) val={vddp_level/2} rise=1 targ v(pos_hi) val={vddp_level/2} fall=1
-.meas tran decision_neg_ns trig v(sae) val={vddp_level/2} rise=1 targ v(neg_lo) val={vddp_level/2} fall=1
-.meas tran loser_pos_min_v min v(pos_lo) from=30n to=32n
-.meas tran loser_neg_min_v min v(neg_hi) from=30n to=32n
-.meas tran reset_pos_ns trig v(sae) val={vddp_level/2} fall=1 targ v(pos_hi) val={vddp_level/2} rise=1
-.meas tran vcas_v find v(vcas) at=29.9n
 
 .control
 run
+let half = v(vddp)[0] / 2
+meas tran sae_rise  when v(sae)=$&half rise=1
+meas tran sae_fall  when v(sae)=$&half fall=1
+meas tran pos_fall  when v(pos_hi)=$&half fall=1
+meas tran neg_fall  when v(neg_lo)=$&half fall=1
+meas tran pos_reset when v(pos_hi)=$&half rise=1
+meas tran loser_pos_min_v min v(pos_lo) from=2n to=4n
+meas tran loser_neg_min_v min v(neg_hi) from=2n to=4n
+meas tran vcas_v find v(vcas) at=1.9n
+let decision_pos_ns = (pos_fall - sae_rise) * 1e9
+let decision_neg_ns = (neg_fall - sae_rise) * 1e9
+let reset_pos_ns = (pos_reset - sae_fall) * 1e9
+print decision_pos_ns decision_neg_ns reset_pos_ns
 .endc
 .end

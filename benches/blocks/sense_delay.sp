@@ -5,23 +5,21 @@
 * ==============================================================================
 .param vddp_level = {vdd - 0.01}
 .param vref_level = {vdd - 0.08}
-.param t_clock    = 30n
+.param t_clock    = 2n
 
 vvdd   vdd   0 {vdd}
 vvddp  vddp  0 {vddp_level}
 vbench bench 0 {vdd}
 
 * ==============================================================================
-* Bias from a mirrored 10 uA, woken with boost
+* Bias from a mirrored 10 uA, enabled from the operating point
 * ==============================================================================
 iref   pgate 0 10u
 xmref  pgate pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsrc  ibias pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-vbe    be_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
-vbo    bo_in 0 pwl(0 0 0.2n 0 0.3n {vdd} 20.2n {vdd} 20.3n 0)
-xbe    be_in 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
-xbo    bo_in 0 0 bench bench boost   sky130_fd_sc_hd__buf_2
+xbe    bench 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
+xbo    0     0 0 bench bench boost   sky130_fd_sc_hd__buf_2
 
 xbias  vcas ibias bias_en boost vddp 0 bias
 cvcas  vcas 0 20f
@@ -65,7 +63,7 @@ xamp15 hi15 lo15 rbl refn sae vcas vddp 0 sense_amp
 * Measurements
 * ==============================================================================
 .tran 0.05n {t_clock + 32n}
-.save v(clkb) v(sae) v(rd) v(vdd) v(vddp) v(vcas) v(xdelay.ramp) v(xdelay.fire) v(xdelay.sink)
+.save v(clkb) v(sae) v(rd) v(vdd) v(vddp)
 
 .control
 run
@@ -75,21 +73,10 @@ meas tran rise_at when v(sae)=$&half_vddp rise=1
 meas tran clock_at when v(clkb)=$&half_vdd rise=1
 meas tran sae_fall_at when v(sae)=$&half_vddp fall=1
 meas tran clock_fall_at when v(clkb)=$&half_vdd fall=1
-meas tran write_sae_max max v(sae) from=50n to=62n
+meas tran write_sae_max max v(sae) from=22n to=34n
 let sae_delay_ns = (rise_at - clock_at) * 1e9
 let sae_reset_ns = (sae_fall_at - clock_fall_at) * 1e9
 let write_sae_max_v = write_sae_max
-meas tran dbg_vcas find v(vcas) at=29n
-meas tran dbg_ramp find v(xdelay.ramp) at=35n
-meas tran dbg_r31 find v(xdelay.ramp) at=31n
-meas tran dbg_r32 find v(xdelay.ramp) at=32n
-meas tran dbg_r30 find v(xdelay.ramp) at=30.2n
-meas tran dbg_v35 find v(vcas) at=35n
-meas tran dbg_v31 find v(vcas) at=31n
-meas tran dbg_sink find v(xdelay.sink) at=35n
-meas tran dbg_fire find v(xdelay.fire) at=35n
-meas tran dbg_rd find v(rd) at=35n
-meas tran dbg_sae find v(sae) at=35n
 print sae_delay_ns sae_reset_ns write_sae_max_v
 .endc
 .end

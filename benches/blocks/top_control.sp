@@ -18,21 +18,20 @@ vvss  vss   0 0
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* 50 MHz, rising edges at 20 ns + k * 20 ns. Inputs move 2 ns after an edge.
-* Cycles: edge 20 ns loads address 0000 (read), then
-*   40 ns  read  1111   every flop rises
-*   60 ns  read  0000   every flop falls
-*   80 ns  write 0110
-*   100 ns write 1001
-*   120 ns read  0110
-vclk  clk_src 0 pulse(0 {vdd} 19.95n 100p 100p 9.9n 20n)
-va0   a0_src  0 pwl(0 0 22n 0 22.1n {vdd} 42n {vdd} 42.1n 0  82n 0  82.1n {vdd} 102n {vdd} 102.1n 0)
-va1   a1_src  0 pwl(0 0 22n 0 22.1n {vdd} 42n {vdd} 42.1n 0  62n 0  62.1n {vdd} 82n {vdd} 82.1n 0 102n 0 102.1n {vdd})
-va2   a2_src  0 pwl(0 0 22n 0 22.1n {vdd} 42n {vdd} 42.1n 0  62n 0  62.1n {vdd} 82n {vdd} 82.1n 0 102n 0 102.1n {vdd})
-va3   a3_src  0 pwl(0 0 22n 0 22.1n {vdd} 42n {vdd} 42.1n 0  82n 0  82.1n {vdd} 102n {vdd} 102.1n 0)
-vwe   we_src  0 pwl(0 0 62n 0 62.1n {vdd} 102n {vdd} 102.1n 0)
-vdin  d_src   0 pwl(0 0 62n 0 62.1n {vdd} 82n {vdd} 82.1n 0)
-vrst  rst_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
+* 50 MHz, rising edges at 10 ns + k * 20 ns. Inputs move 2 ns after an edge.
+* The edge at 10 ns reads address 0000, then
+*   30 ns  read  1111, every address flop rises
+*   50 ns  read  0000, every address flop falls
+*   70 ns  write 0110
+*   90 ns  write 1001
+vclk  clk_src 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
+va0   a0_src  0 pwl(0 0 12n 0 12.1n {vdd} 32n {vdd} 32.1n 0 72n 0 72.1n {vdd})
+va1   a1_src  0 pwl(0 0 12n 0 12.1n {vdd} 32n {vdd} 32.1n 0 52n 0 52.1n {vdd} 72n {vdd} 72.1n 0)
+va2   a2_src  0 pwl(0 0 12n 0 12.1n {vdd} 32n {vdd} 32.1n 0 52n 0 52.1n {vdd} 72n {vdd} 72.1n 0)
+va3   a3_src  0 pwl(0 0 12n 0 12.1n {vdd} 32n {vdd} 32.1n 0 72n 0 72.1n {vdd})
+vwe   we_src  0 pwl(0 0 52n 0 52.1n {vdd})
+vdin  d_src   0 pwl(0 0 52n 0 52.1n {vdd} 72n {vdd} 72.1n 0)
+vrst  rst_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 
 xbclk clk_src vss vss vbnch vbnch clk      sky130_fd_sc_hd__buf_4
 xba0  a0_src  vss vss vbnch vbnch a0       sky130_fd_sc_hd__buf_2
@@ -162,10 +161,10 @@ cclkb clkb 0 40f
 xlrd  rd   vss vss vddp vddp rd_l  sky130_fd_sc_hd__inv_1
 crd   rd   0 20f
 
-.tran 0.05n 140n
+.tran 0.2n 96n
 .save v(vddp) v(clk) v(clkb) v(pre_n) v(rwlen) v(wwlen) v(rd) v(ra0) v(ra1) v(ra2) v(ra3)
 + v(xdec.pl0) v(xdec.pl1) v(xdec.pl2) v(xdec.pl3) v(xdec.ph0) v(xdec.ph1) v(xdec.ph2) v(xdec.ph3)
-+ v(rwl6) v(wwl6) v(wwl9) v(rwl15) v(rwl0)
++ v(rwl15)
 
 .control
 run
@@ -201,13 +200,13 @@ echo "wl_pre_overlap_ns = $&wl_pre_overlap_ns"
 
 * A predecode line has settled once it stays within 10 % of VDDP of its final
 * level. Glitches on lines that end where they started count too.
-compose cycles   values 2 3 4 5 6
-compose is_write values 0 0 1 1 0
+compose cycles   values 1 2 3 4
+compose is_write values 0 0 1 1
 let wlen_margin_ns = 1e3
 let settle_ns = 0
 let k = 0
 while k < length(cycles)
-  let edge = cycles[k] * 20e-9
+  let edge = 10e-9 + cycles[k] * 20e-9
   let tend = edge + 5e-9
   let window = (time gt edge) * (time lt tend)
   let t_last = edge

@@ -46,7 +46,6 @@ module wake_seq_tb;
 
     state_t model_state;
     logic   model_iso;
-    logic   model_boost;
 
     function automatic state_t next_state(state_t state, logic request);
         if (request) begin
@@ -60,19 +59,16 @@ module wake_seq_tb;
     always @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             model_state <= ASLEEP;
-            model_boost <= 1'b0;
         end else begin
             model_state <= next_state(model_state, sleep);
-            model_boost <= next_state(model_state, sleep) == WAKING;
         end
     end
 
     always @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            model_iso   <= 1'b1;
+            model_iso <= 1'b1;
         end else begin
-            model_iso   <= model_state != ACTIVE;
-            model_boost <= 1'b0;
+            model_iso <= model_state != ACTIVE;
         end
     end
 
@@ -99,7 +95,7 @@ module wake_seq_tb;
         check("bias_en",  bias_en,  model_state != ASLEEP);
         check("iso",      iso,      model_iso);
         check("peri_rst", peri_rst, model_iso);
-        check("boost",    boost,    model_boost);
+        check("boost",    boost,    model_state == WAKING);
     endtask
 
     // Compare once after every clock edge, and at once on a reset.
@@ -123,11 +119,12 @@ module wake_seq_tb;
         if (reset_n === 1'b1 && $time > 0) check("iso edge", clk, 1'b0);
     end
 
-    always @(ready or hdr_n or bias_en) begin
+    always @(ready or hdr_n or bias_en or boost) begin
         if (reset_n === 1'b1 && $time > 0) check("state edge", clk, 1'b1);
     end
 
-    // One boost pulse of half a period for every entry to WAKING.
+    // WAKING lasts one period whatever sleep does, so every boost pulse is
+    // one period long.
     realtime boost_rise = -1.0;
 
     always @(posedge boost) begin
@@ -137,7 +134,7 @@ module wake_seq_tb;
     always @(negedge boost) begin
         if (boost !== 1'b0 || boost_rise < 0.0) begin
             boost_rise = -1.0;
-        end else if ($realtime - boost_rise < PERIOD / 2 - 1.5 || $realtime - boost_rise > PERIOD / 2 + 1.5) begin
+        end else if ($realtime - boost_rise < PERIOD - 1.5 || $realtime - boost_rise > PERIOD + 1.5) begin
             failed = failed + 1;
             $display("FAIL %0t boost pulse of %0.2f ns", $time, $realtime - boost_rise);
         end else begin

@@ -1,0 +1,101 @@
+* sense_offset.sp    Sense amplifier input offset by bisection
+
+* ==============================================================================
+* Supplies
+* ==============================================================================
+.param vddp_level = {vdd - 0.01}
+.param vref_level = {vdd - 0.08}
+
+vvdd   vdd   0 {vdd}
+vvdda  vdda  0 {vdda}
+vvddp  vddp  0 {vddp_level}
+vvref  vref  0 {vref_level}
+vbench bench 0 {vdd}
+
+.include $ROOT/spice/bitcell.spice
+.include $ROOT/spice/precharge.spice
+
+* ==============================================================================
+* Bias from a mirrored 10 uA, enabled from the start
+* ==============================================================================
+iref   pgate 0 10u
+xmref  pgate pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsrc  ibias pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbe    bench 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
+xbo    0     0 0 bench bench boost   sky130_fd_sc_hd__buf_2
+xbias  vcas ibias bias_en boost vddp 0 bias
+
+* ==============================================================================
+* Read bitline, precharged from VREF plus the trial difference
+* ==============================================================================
+vdiff  rbl_level vref 0
+vwbl   wbl  0 0
+vwblb  wblb 0 {vdda}
+xprech rbl pre_n rbl_level precharge
+xcell0  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell1  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell2  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell3  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell4  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell5  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell6  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell7  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell8  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell9  wbl wblb rbl 0   0   vdda 0   bitcell
+xcell10 wbl wblb rbl 0   0   vdda 0   bitcell
+xcell11 wbl wblb rbl 0   0   vdda 0   bitcell
+xcell12 wbl wblb rbl 0   0   vdda 0   bitcell
+xcell13 wbl wblb rbl 0   0   vdda 0   bitcell
+xcell14 wbl wblb rbl 0   0   vdda 0   bitcell
+xcell15 wbl wblb rbl 0   0   vdda 0   bitcell
+crbl   rbl  0 6f
+
+* ==============================================================================
+* Reference side
+* ==============================================================================
+xref   refn pre_n vref vdd 0 ref_sample
+crefn  refn 0 6f
+
+* ==============================================================================
+* Precharge release at 2 ns, sense enable at 3 ns
+* ==============================================================================
+vpre   pre_in 0 pwl(0 0 2n 0 2.1n {vdd})
+xpre   pre_in 0 0 bench bench pre_n sky130_fd_sc_hd__buf_4
+vsae   sae_in 0 pwl(0 0 3n 0 3.1n {vdd})
+xsae   sae_in 0 0 bench bench sae sky130_fd_sc_hd__buf_4
+
+* ==============================================================================
+* Amplifier and its output latch
+* ==============================================================================
+xamp   hi_n lo_n rbl refn sae vcas vddp 0 sense_amp
+xlat_s hi_n qn 0 0 vddp vddp q  sky130_fd_sc_hd__nand2_1
+xlat_r lo_n q  0 0 vddp vddp qn sky130_fd_sc_hd__nand2_1
+
+* ==============================================================================
+* Bisection on the RBL precharge level
+* ==============================================================================
+.save v(hi_n) v(lo_n)
+
+.control
+let low  = -0.04
+let high = 0.04
+let trial = 0
+while trial < 9
+  let middle = (low + high) / 2
+  alter vdiff dc = $&middle
+  tran 0.05n 4.5n
+  let last = length(v(hi_n)) - 1
+  let hi_end = v(hi_n)[last]
+  let lo_end = v(lo_n)[last]
+  if hi_end < lo_end
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy
+  let trial = trial + 1
+end
+let offset_mv = (low + high) / 2 * 1000
+print offset_mv
+.endc
+.end

@@ -1,0 +1,112 @@
+.. ==============================================================================
+.. sense_offset_sizing.rst    Sense amplifier input pair sizing
+.. ==============================================================================
+
+===============================
+Sense amplifier offset sizing
+===============================
+
+1. Design
+=========
+
+The sense amplifier is a dynamic latch with an NMOS input pair (RBL and REFN),
+a clocked tail switch above a current source biased from VCAS, cross-coupled
+NMOS and PMOS latch pairs, and PMOS reset devices on the outputs and the pair
+drains. The offset is dominated by threshold mismatch in the input pair and in
+the two latch pairs. The specification limits the offset sigma to 8 mV, and
+the design target is 6 mV.
+
+2. Offset equation
+==================
+
+For one matched pair the threshold and current factor mismatch follow
+sigma(Vth) = A_Vth/sqrt(WL) and sigma(beta)/beta = A_beta/sqrt(WL). The
+input-referred offset of the latch is estimated as
+
+.. math::
+
+   \sigma_{os}^2 = \sigma_{\Delta V_{th,in}}^2
+   + \left(\frac{V_{ov,in}}{2}\right)^2 \sigma_{\Delta\beta/\beta,in}^2
+   + \frac{\sigma_{\Delta V_{th,n}}^2}{A_n^2}
+   + \frac{\sigma_{\Delta V_{th,p}}^2}{A_p^2}
+
+where A_n and A_p are the gains from the input to the latch pairs at the
+moment each pair starts to conduct. For the NMOS latch pair this gain is
+about 2 Vth/Vov of the input pair, because the pair drains must fall by one
+threshold before the latch NMOS turn on.
+
+3. Kit coefficients
+===================
+
+The coefficients are taken from the PDK's own ngspice model files (the global
+matching constants and the nfet_01v8 and pfet_01v8 subcircuits of the
+continuous model set). The PDK applies a threshold shift per device of
+A_Vth times a unit Gaussian divided by sqrt(WL). For nfet_01v8 that shift is
+further scaled by the size factors
+(0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), with W and L in um.
+For pfet_01v8 the size factors do not act on the mismatch term. The oxide
+thickness and mobility mismatch lines are commented out in the kit, so the
+kit models no beta mismatch and the beta term of the equation is zero in
+every simulation. Silicon will show a beta term that these runs cannot, so
+the measured sigma is optimistic by that amount.
+
+The coefficients used are listed in the following table.
+
+=============  =================  ==========================
+Device         A_Vth per device   A_beta
+=============  =================  ==========================
+nfet_01v8      3.356 mV um        not modelled by the kit
+pfet_01v8      5.856 mV um        not modelled by the kit
+=============  =================  ==========================
+
+4. Sizing
+=========
+
+The difference of a pair is sqrt(2) times the per-device sigma. The pairs of
+the present amplifier and their threshold mismatch are listed in the following
+table.
+
+============  ===============  ==========  =============  ==================
+Pair          Device           W/L (um)    Per device     Pair difference
+============  ===============  ==========  =============  ==================
+Input         nfet_01v8        4.0/0.5     2.80 mV        3.96 mV
+Latch NMOS    nfet_01v8        4.0/0.3     3.96 mV        5.60 mV
+Latch PMOS    pfet_01v8        2.0/0.5     5.86 mV        8.28 mV
+============  ===============  ==========  =============  ==================
+
+The input pair alone takes 3.96 mV of the 6 mV target, which leaves about
+4.5 mV for the latch pairs after division by their gains. The input pair is
+kept at 2 um2 each, because a larger pair adds channel charge that is
+partitioned onto the floating pair drains and slows the decision.
+
+5. Measured offset
+==================
+
+The offset is measured by benches/sense_offset.sp, which bisects the RBL
+precharge level in nine steps from +-40 mV to a resolution of 0.16 mV, with
+both inputs precharged through their own devices and floating on their real
+capacitance when SAE fires. Each sample takes about 3 s of CPU time. Two
+30-sample runs were made at tt, and their results are listed in the
+following table.
+
+==============================================  ============  ==========
+Latch sizing (NMOS, PMOS) and current source    Sigma         Nominal
+==============================================  ============  ==========
+2.0/0.15, 1.0/0.3, current source 20 um         13.99 mV      +10.4 mV
+4.0/0.3, 2.0/0.5, current source 10 um          8.66 mV       +8.2 mV
+==============================================  ============  ==========
+
+The second sizing misses the 8 mV limit by 0.7 mV and the 6 mV target by
+2.7 mV. With the input pair at 3.96 mV, the latch pairs contribute about
+7.7 mV. A fit of both runs to the equation puts most of that on the PMOS
+latch pair, as if it reached the input with little attenuation, although the
+current source also changed between the runs and the fit is weak. Note that a 30-sample sigma carries about +-20 %
+of sampling uncertainty. The next step is a PMOS latch pair of 4 um2
+(4.0/1.0, 4.1 mV pair difference), checked for the 0.5 ns decision at ss
+before the next mismatch run.
+
+After the bias input switch was moved out of the IBIAS path, the nominal
+offset at tt without mismatch is -10.1 mV. The sign and size of this
+systematic part follow the bias current, which points at the unequal
+kickback onto RBL and REFN (C_REFN is 7 % below C_RBL at tt). It does not
+enter the sigma row, but it takes from the read margin and is still open.
