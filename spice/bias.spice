@@ -41,6 +41,9 @@ xmclamp vcas enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * About ten times IBIAS into ten copies of the diode, so the boosted level
 * lands near the final one at ss. The copies are separate 1 um devices, because
 * one wide device sits on a lower threshold and would pull the level down.
+* The PMOS feeds the copies rather than VCAS, because its channel charge at
+* turn-off would otherwise land on VCAS (about +17 mV at ss, 85 C). Width is
+* trimmed to centre the error between 0 and 85 C.
 xmbsrc   xdrain boost_n vddp  vddp sky130_fd_pr__pfet_01v8 w=4.1 l=0.5
 + ad=1.189 as=1.189 pd=8.78 ps=8.78
 xmbsw    vcas   boost   xdrain vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15

@@ -29,12 +29,12 @@ xmin_lo drain_lo refn source vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-* 1.2 um2, divided by the pair gain before it reaches the input
+* 1.2 um2, a shift here reaches the input at about 0.55 of its size
 xmn_hi hi_n lo_n drain_hi vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_lo lo_n hi_n drain_lo vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 um2, reaches the input with little attenuation, so the largest term
+* 1 um2, only 0.02 of a shift here reaches the input
 xmp_hi hi_n lo_n vddp vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_lo lo_n hi_n vddp vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.5

@@ -1,8 +1,8 @@
 .. ==============================================================================
-.. bias_boost_level.rst    Wake boost level against temperature
+.. bias_boost_level.rst    Wake boost level and release step
 .. ==============================================================================
 
 Bias boost level
 ================
 
-During boost a PMOS (4.0/0.5) feeds about twelve times IBIAS into twelve extra copies of the diode, so VCAS is charged fast and lands near its final level. The copy count was set at ss and 0 C, where VCAS is within 9.0 mV of its final value from 20 ns after BIAS_EN on. At ss and 85 C the same bench gives 17.8 mV, because the PMOS current does not follow the diode current with temperature, so the row fails at the hot end. The other corners are not bound by the row and settle within a few ns after boost falls, although the error at the end of boost is 18 to 83 mV there. This is still open. A boost source that is a multiple of IBIAS, or a shorter boost followed by the diode alone, are the candidates.
+During boost a PMOS feeds about ten times IBIAS into ten extra copies of the diode, so VCAS is charged fast and holds near its final level until boost falls 20 ns after BIAS_EN. In the first version the PMOS drain was on VCAS, and at turn-off its channel charge stepped VCAS up by about 17 mV at ss and 85 C, which then decayed over 15 ns and failed the 10 mV budget. The PMOS now feeds the copies' drain node behind the NMOS boost switch, which opens first and keeps that charge off VCAS. The copy count (ten) and the PMOS width (4.1 um) were then trimmed at ss, and the sense_bias bench gives 9.0 mV at 0 C and 8.5 mV at 85 C. The margin is only about 1 mV, because the PMOS current and the diode do not track over temperature. The row binds at ss only, and at the other corners the error at the end of boost is 4 to 77 mV (largest at ff), and how fast it decays before the first access has not been measured.

@@ -97,13 +97,37 @@ Latch sizing (NMOS, PMOS) and current source    Sigma         Nominal
 ==============================================  ============  ==========
 
 The second sizing misses the 8 mV limit by 0.7 mV and the 6 mV target by
-2.7 mV. With the input pair at 3.96 mV, the latch pairs contribute about
-7.7 mV. A fit of both runs to the equation puts most of that on the PMOS
-latch pair, as if it reached the input with little attenuation, although the
-current source also changed between the runs and the fit is weak. Note that a 30-sample sigma carries about +-20 %
-of sampling uncertainty. The next step is a PMOS latch pair of 4 um2
-(4.0/1.0, 4.1 mV pair difference), checked for the 0.5 ns decision at ss
-before the next mismatch run.
+2.7 mV.
+
+6. Sensitivities
+================
+
+The weight of each pair was found without mismatch, by placing a 10 mV
+source in series with the gate of one device in a temporary copy of the
+amplifier and repeating the bisection. The shift that each device passes to
+the input is listed in the following table.
+
+=================================  =====================
+Device shifted by 10 mV            Offset shift (mV)
+=================================  =====================
+Input pair (RBL side)              9.8
+Latch NMOS                         5.6 (5.3 for -10 mV)
+Latch PMOS                         -0.2
+Output and drain reset PMOS        0.0
+RBL precharge device               0.5
+=================================  =====================
+
+With these weights the table of section 4 predicts a sigma of about 5.0 mV,
+of which 3.9 mV is the input pair and 3.1 mV the latch NMOS. The two
+30-sample runs are about 1.5 and 1.7 times the predictions made with these
+weights, and the cause of that factor has not been found. A candidate with a
+3 um2 input pair and a 1.8 um2 latch NMOS, about 6 mV once scaled by the same
+factor, slowed the decision at sf to 0.50 to 0.59 ns and was not kept. The next step is to find the missing
+factor, then to trade the pair area against the tail current with the
+decision at sf as the limit.
+
+7. Systematic offset
+====================
 
 After the bias input switch was moved out of the IBIAS path, the nominal
 offset at tt without mismatch is -10.1 mV. The sign and size of this
