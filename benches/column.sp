@@ -12,7 +12,7 @@ vvddp  vddp  0 {vdd}
 vvdda  vdda  0 {vdda}
 vbench bench 0 {vdd}
 
-vvref  vref_src 0 {vdd - 0.08}
+vvref  vref_src 0 {vdd - 0.25}
 rvref  vref_src vref 1k
 
 iref   pgate 0 10u
@@ -29,25 +29,20 @@ vibias ib_src ibias 0
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 vrdy   rdy_s   0 {vdd}
-ven    en_s    0 {vdd}
+ven    en_s    0 pwl(0 0 {tin} 0 {tin + 0.1n} {vdd})
 vwe    we_s    0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd}
 +                    {tin + 18*tck} {vdd} {tin + 18*tck + 0.1n} 0
 +                    {tin + 34*tck} 0 {tin + 34*tck + 0.1n} {vdd}
 +                    {tin + 50*tck} {vdd} {tin + 50*tck + 0.1n} 0)
-* word 5 then word 4, then counting from 0 at edge 3
-va0    a0_s    0 pwl(0 {vdd} {tin + tck} {vdd} {tin + tck + 0.1n} 0)
+* word 5 then word 4, then the counter from word 0 at edge 3
+va0i   a0_i    0 pwl(0 {vdd} {tin + tck} {vdd} {tin + tck + 0.1n} 0)
+va1i   a1_i    0 0
+va2i   a2_i    0 {vdd}
+va3i   a3_i    0 0
 va0c   a0_c    0 pulse(0 {vdd} {tin + 3*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
-va1    a1_s    0 pulse(0 {vdd} {tin + 4*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
-va2    a2_s    0 pwl(0 {vdd} {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
-+                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
-+                    {tin + 10*tck} {vdd} {tin + 10*tck + 0.1n} 0
-+                    {tin + 22*tck} 0 {tin + 22*tck + 0.1n} {vdd}
-+                    {tin + 26*tck} {vdd} {tin + 26*tck + 0.1n} 0
-+                    {tin + 38*tck} 0 {tin + 38*tck + 0.1n} {vdd}
-+                    {tin + 42*tck} {vdd} {tin + 42*tck + 0.1n} 0
-+                    {tin + 54*tck} 0 {tin + 54*tck + 0.1n} {vdd}
-+                    {tin + 58*tck} {vdd} {tin + 58*tck + 0.1n} 0)
-va3    a3_s    0 pulse(0 {vdd} {tin + 10*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
+va1c   a1_c    0 pulse(0 {vdd} {tin + 4*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
+va2c   a2_c    0 pulse(0 {vdd} {tin + 6*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
+va3c   a3_c    0 pulse(0 {vdd} {tin + 10*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
 vinv   inv_s   0 pulse(0 {vdd} {tin + 34*tck} 0.1n 0.1n {40*tck} {80*tck})
 
 xbclk  clk_s   0 0 bench bench clk     sky130_fd_sc_hd__buf_4
@@ -56,14 +51,17 @@ xbrstn rst_s   0 0 bench bench reset_n  sky130_fd_sc_hd__inv_1
 xbrdy  rdy_s   0 0 bench bench ready   sky130_fd_sc_hd__buf_2
 xben   en_s    0 0 bench bench en      sky130_fd_sc_hd__buf_2
 xbwe   we_s    0 0 bench bench we      sky130_fd_sc_hd__buf_2
-xa0mux a0_s a0_c clk_late 0 0 bench bench a0_m sky130_fd_sc_hd__mux2_1
+xa0mux a0_i a0_c count 0 0 bench bench a0_m sky130_fd_sc_hd__mux2_1
+xa1mux a1_i a1_c count 0 0 bench bench a1_m sky130_fd_sc_hd__mux2_1
+xa2mux a2_i a2_c count 0 0 bench bench a2_m sky130_fd_sc_hd__mux2_1
+xa3mux a3_i a3_c count 0 0 bench bench a3_m sky130_fd_sc_hd__mux2_1
 xba0   a0_m    0 0 bench bench a0      sky130_fd_sc_hd__buf_2
-xba1   a1_s    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
-xba2   a2_s    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
-xba3   a3_s    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
+xba1   a1_m    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
+xba2   a2_m    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
+xba3   a3_m    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
 xdata  a0_c inv_s 0 0 bench bench d_s sky130_fd_sc_hd__xor2_1
 xbd0   d_s     0 0 bench bench d0      sky130_fd_sc_hd__buf_2
-vsel   clk_late 0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd})
+vsel   count   0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd})
 
 * the sequencer's signals held in the awake state
 vlow   low 0 0
@@ -74,9 +72,10 @@ xbbe   high_s 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * Control, decoder, delay and bias
 * ==============================================================================
-xctl ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ rwlen wwlen pre_n clkb rd clk en we a0 a1 a2 a3 d0 low low low low low low low low low low low low low low low
-+ ready sleep peri_rst low vddp 0 control
+* the timing part of the control and the one data register this column uses
+xctl ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
++ ready sleep peri_rst low vddp 0 control_timing
+xd0  clkb d0 wr_d 0 0 vddp vddp wd0 sky130_fd_sc_hd__edfxtp_1
 xrow rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + ra0 ra1 ra2 ra3 rwlen wwlen low vddp 0 row_decoder
@@ -171,23 +170,37 @@ xload14 h14 l14 vref vref sae vcas vddp 0 sense_amp
 * ==============================================================================
 * Measurements
 * ==============================================================================
-.tran 0.1n {tedge + 67*tck}
+.tran 0.5n {tedge + 67*tck}
 
-* bitline difference at sense enable, held (edge 1) against discharging (edge 2)
-.meas tran rbl_held  find v(xcol.rbl) when v(sae)={vdd/2} rise=1
-.meas tran rbl_fall  find v(xcol.rbl) when v(sae)={vdd/2} rise=2
-.meas tran rbl_diff_mv param='(rbl_held - rbl_fall)*1000'
-
-* differential kick on the inputs while the held read resolves
-.meas tran diff_at_sae find par('v(xcol.rbl)-v(xcol.refn)') when v(sae)={vdd/2} rise=1
-.meas tran diff_max max par('v(xcol.rbl)-v(xcol.refn)') from={tedge + tck} to={tedge + 1.45*tck}
-.meas tran diff_min min par('v(xcol.rbl)-v(xcol.refn)') from={tedge + tck} to={tedge + 1.45*tck}
-.meas tran kick_mv param='max(diff_max - diff_at_sae, diff_at_sae - diff_min)*1000'
-
+* The control block runs the analysis itself and then quits, so batch mode
+* does not run it a second time.
 .control
 set wr_singlescale
 set wr_vecnames
 run
+
+* bitline difference at sense enable, held (edge 1) against discharging (edge 2)
+let half = v(vdd)[0]/2
+meas tran rbl_held find v(xcol.rbl) when v(sae)=$&half rise=1 td=30n
+meas tran rbl_fall find v(xcol.rbl) when v(sae)=$&half rise=1 td=50n
+let rbl_diff_mv = (rbl_held - rbl_fall)*1000
+print rbl_diff_mv
+
+* differential kick on the inputs in the first 0.3 ns of the held decision
+meas tran t_sae when v(sae)=$&half rise=1 td=30n
+let t_end = t_sae + 0.3e-9
+let diff = v(xcol.rbl) - v(xcol.refn)
+meas tran diff_at_sae find diff at=$&t_sae
+meas tran diff_max max diff from=$&t_sae to=$&t_end
+meas tran diff_min min diff from=$&t_sae to=$&t_end
+let kick = diff_max - diff_at_sae
+if diff_at_sae - diff_min > kick
+  let kick = diff_at_sae - diff_min
+end
+let kick_mv = kick*1000
+print kick_mv
+
 wrdata readback.txt v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(dout0)
+quit
 .endc
 .end

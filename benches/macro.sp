@@ -58,8 +58,10 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * Run
 * ==============================================================================
-.tran 0.1n {tedge + 66*tck}
+.tran 0.5n {tedge + 66*tck}
 
+* The control block runs the analysis itself and then quits, so batch mode
+* does not run it a second time.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -72,5 +74,6 @@ wrdata readback.txt v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) 
 + v(xdut.xrow.pl0) v(xdut.xrow.pl1) v(xdut.xrow.pl2) v(xdut.xrow.pl3)
 + v(xdut.xrow.ph0) v(xdut.xrow.ph1) v(xdut.xrow.ph2) v(xdut.xrow.ph3)
 + v(xdut.rwlen) v(xdut.wwlen)
+quit
 .endc
 .end

@@ -8,8 +8,8 @@ vvdd   vdd   0 {vdd}
 vvdda  vdda  0 {vdda}
 vbench bench 0 {vdd}
 
-* VREF through the reference buffer's output resistance
-vvref  vref_src 0 {vdd - 0.08}
+* VREF 250 mV below VDD, through the reference buffer's output resistance
+vvref  vref_src 0 {vdd - 0.25}
 rvref  vref_src vref 1k
 
 * IBIAS from a bench mirror, its current measured by vibias
@@ -30,24 +30,27 @@ xdut clk reset_n sleep ready en we a0 a1 a2 a3
 + ibias vref vdd vdda 0 wakesram
 
 * ==============================================================================
-* Output loads: the capture flop and 5 fF of wire
+* Output loads
 * ==============================================================================
-xcap0  clk dout0  0 0 bench bench cq0  sky130_fd_sc_hd__dfxtp_1
-xcap1  clk dout1  0 0 bench bench cq1  sky130_fd_sc_hd__dfxtp_1
-xcap2  clk dout2  0 0 bench bench cq2  sky130_fd_sc_hd__dfxtp_1
-xcap3  clk dout3  0 0 bench bench cq3  sky130_fd_sc_hd__dfxtp_1
-xcap4  clk dout4  0 0 bench bench cq4  sky130_fd_sc_hd__dfxtp_1
-xcap5  clk dout5  0 0 bench bench cq5  sky130_fd_sc_hd__dfxtp_1
-xcap6  clk dout6  0 0 bench bench cq6  sky130_fd_sc_hd__dfxtp_1
-xcap7  clk dout7  0 0 bench bench cq7  sky130_fd_sc_hd__dfxtp_1
-xcap8  clk dout8  0 0 bench bench cq8  sky130_fd_sc_hd__dfxtp_1
-xcap9  clk dout9  0 0 bench bench cq9  sky130_fd_sc_hd__dfxtp_1
-xcap10 clk dout10 0 0 bench bench cq10 sky130_fd_sc_hd__dfxtp_1
-xcap11 clk dout11 0 0 bench bench cq11 sky130_fd_sc_hd__dfxtp_1
-xcap12 clk dout12 0 0 bench bench cq12 sky130_fd_sc_hd__dfxtp_1
-xcap13 clk dout13 0 0 bench bench cq13 sky130_fd_sc_hd__dfxtp_1
-xcap14 clk dout14 0 0 bench bench cq14 sky130_fd_sc_hd__dfxtp_1
-xcap15 clk dout15 0 0 bench bench cq15 sky130_fd_sc_hd__dfxtp_1
+* An inv_1 stands for the chip's capture flop (about the same pin capacitance),
+* with 5 fF of wire. A flop per output would add 384 kit devices, and every
+* kit device adds set-up time and memory to each macro run.
+xload0  dout0  0 0 bench bench cq0  sky130_fd_sc_hd__inv_1
+xload1  dout1  0 0 bench bench cq1  sky130_fd_sc_hd__inv_1
+xload2  dout2  0 0 bench bench cq2  sky130_fd_sc_hd__inv_1
+xload3  dout3  0 0 bench bench cq3  sky130_fd_sc_hd__inv_1
+xload4  dout4  0 0 bench bench cq4  sky130_fd_sc_hd__inv_1
+xload5  dout5  0 0 bench bench cq5  sky130_fd_sc_hd__inv_1
+xload6  dout6  0 0 bench bench cq6  sky130_fd_sc_hd__inv_1
+xload7  dout7  0 0 bench bench cq7  sky130_fd_sc_hd__inv_1
+xload8  dout8  0 0 bench bench cq8  sky130_fd_sc_hd__inv_1
+xload9  dout9  0 0 bench bench cq9  sky130_fd_sc_hd__inv_1
+xload10 dout10 0 0 bench bench cq10 sky130_fd_sc_hd__inv_1
+xload11 dout11 0 0 bench bench cq11 sky130_fd_sc_hd__inv_1
+xload12 dout12 0 0 bench bench cq12 sky130_fd_sc_hd__inv_1
+xload13 dout13 0 0 bench bench cq13 sky130_fd_sc_hd__inv_1
+xload14 dout14 0 0 bench bench cq14 sky130_fd_sc_hd__inv_1
+xload15 dout15 0 0 bench bench cq15 sky130_fd_sc_hd__inv_1
 cw_dout0  dout0  0 5f
 cw_dout1  dout1  0 5f
 cw_dout2  dout2  0 5f

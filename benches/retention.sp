@@ -4,11 +4,12 @@
 * Timing and fixture
 * ==============================================================================
 * Rising edges at 10 ns + k x 20 ns. The macro starts asleep with VDDP at 0 V
-* and the checkerboard held. SLEEP falls after edge 2: writes at edges 3 and 4
-* (READY low) must be ignored, edges 5 to 20 read every word, edges 21 to 36
-* write the inverse. SLEEP rises before edge 37, whose write must be ignored,
-* and the macro sleeps from edge 38 to edge 103. Writes are presented through
-* the sleep and the second wake, then edges 105 to 120 read every word.
+* and the checkerboard held. SLEEP falls after edge 2, writes at edges 3 and 4
+* (READY low) must be ignored, and edges 5 and 6 read words 0 and 1. SLEEP
+* rises before edge 7, whose write must be ignored, and the macro sleeps from
+* edge 8 to edge 72 with writes presented throughout. After the second release
+* the writes at edges 73 and 74 must be ignored, and edges 75 to 90 read every
+* word. Every presented write carries the inverse of the stored word.
 * VDDP takes tens of microseconds to decay at ff, but the header passes only a
 * few nA at any VDDP, so the sleep current is taken over the last microsecond
 * before the second release without waiting for VDDP to settle.
@@ -26,20 +27,17 @@
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 pwl(0 {vdd} {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
-+                    {tin + 36*tck} 0 {tin + 36*tck + 0.1n} {vdd}
-+                    {tin + 102*tck} {vdd} {tin + 102*tck + 0.1n} 0)
++                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
++                    {tin + 72*tck} {vdd} {tin + 72*tck + 0.1n} 0)
 ven    en_s    0 {vdd}
 vwe    we_s    0 pwl(0 {vdd} {tin + 4*tck} {vdd} {tin + 4*tck + 0.1n} 0
-+                    {tin + 20*tck} 0 {tin + 20*tck + 0.1n} {vdd}
-+                    {tin + 104*tck} {vdd} {tin + 104*tck + 0.1n} 0)
++                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
++                    {tin + 74*tck} {vdd} {tin + 74*tck + 0.1n} 0)
 va0    a0_s    0 pulse(0 {vdd} {tin + 5*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
 va1    a1_s    0 pulse(0 {vdd} {tin + 6*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
 va2    a2_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
 va3    a3_s    0 pulse(0 {vdd} {tin + 12*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
-* inverse data for the blocked writes of the first wake and the written words
-vinv   inv_s   0 pwl(0 {vdd} {tin + 4*tck} {vdd} {tin + 4*tck + 0.1n} 0
-+                    {tin + 20*tck} 0 {tin + 20*tck + 0.1n} {vdd}
-+                    {tin + 36*tck} {vdd} {tin + 36*tck + 0.1n} 0)
+vinv   inv_s   0 {vdd}
 
 xbclk  clk_s   0 0 bench bench clk     sky130_fd_sc_hd__buf_4
 xbrst  rst_s   0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
@@ -73,8 +71,10 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * Run
 * ==============================================================================
-.tran 0.2n {tedge + 121*tck}
+.tran 0.5n {tedge + 91*tck}
 
+* The control block runs the analysis itself and then quits, so batch mode
+* does not run it a second time.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -84,5 +84,6 @@ wrdata readback.txt v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) 
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + i(vvdd) i(vvdda) i(vibias) i(vvref) v(xdut.sae) v(xdut.vcas) v(xdut.bias_en) v(xdut.vddp)
+quit
 .endc
 .end

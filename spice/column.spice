@@ -43,6 +43,13 @@ cw_wblb  wblb vss 8f
 cw_hi    hi_n vss 1f
 cw_lo    lo_n vss 1f
 
+* matched gate capacitance on both amplifier inputs
+* About 25 fF each, so the common-mode kick of the input pair (its gates are
+* as large as the bitline) stays small and cannot turn into a differential
+* error when the two inputs see slightly different loads.
+xcap_rbl  vss rbl  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap_refn vss refn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * one column pitch of every wordline
 cw_wwl0  wwl0  vss 0.4f
 cw_wwl1  wwl1  vss 0.4f

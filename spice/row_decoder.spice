@@ -33,10 +33,11 @@ cwire3  y3   vss  10f
 * Wordline driver
 * ------------------------------------------------------------------------------
 * The enable goes on pin A, the NAND3 input next to the output, because it
-* arrives last.
+* arrives last. nand3_1 is enough for the 8 fF driver gate and halves the
+* predecode line load and the device count of the 32 rows.
 
 .subckt wordline_driver wl low high enable iso vddp vss
-xnand  enable high low vss vss vddp vddp wl_n sky130_fd_sc_hd__nand3_2
+xnand  enable high low vss vss vddp vddp wl_n sky130_fd_sc_hd__nand3_1
 
 * The PMOS is kept wide so the rise stays well inside 0.6 ns at ss even if the
 * wordline wire turns out many times the estimate. WWL carries 32 access gates.

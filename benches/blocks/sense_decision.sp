@@ -4,7 +4,7 @@
 * Supplies
 * ==============================================================================
 .param vddp_level = {vdd - 0.01}
-.param vref_level = {vdd - 0.08}
+.param vref_level = {vdd - 0.25}
 .param signal     = 0.06
 
 vvdd   vdd   0 {vdd}

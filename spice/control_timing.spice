@@ -1,0 +1,114 @@
+* ==============================================================================
+* control_timing.spice    Clock buffer, cycle registers and wordline timing
+* ==============================================================================
+
+.subckt control_timing ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
++ ready sleep peri_rst iso vddp vss
+
+* ------------------------------------------------------------------------------
+* Clock buffer
+* ------------------------------------------------------------------------------
+
+* clkbuf_8 for 24 flop clocks, the replica pulse, the sense delay and about
+* 40 fF of wire
+xclk  clk vss vss vddp vddp clkb sky130_fd_sc_hd__clkbuf_8
+
+* ------------------------------------------------------------------------------
+* Access qualify
+* ------------------------------------------------------------------------------
+
+* An access counts only with ready high and sleep low at the same edge.
+xacc  sleep en ready vss vss vddp vddp acc  sky130_fd_sc_hd__and3b_1
+xrdd  we acc         vss vss vddp vddp rd_d sky130_fd_sc_hd__and2b_1
+xwrd  acc we         vss vss vddp vddp wr_d sky130_fd_sc_hd__and2_1
+
+* ------------------------------------------------------------------------------
+* Cycle registers
+* ------------------------------------------------------------------------------
+
+xrstn peri_rst vss vss vddp vddp rst_n sky130_fd_sc_hd__inv_1
+xrdq  clkb rd_d rst_n vss vss vddp vddp rd sky130_fd_sc_hd__dfrtp_1
+xwrq  clkb wr_d rst_n vss vss vddp vddp wr sky130_fd_sc_hd__dfrtp_1
+
+* address
+xa0   clkb a0 vss vss vddp vddp ra0 sky130_fd_sc_hd__dfxtp_1
+xa1   clkb a1 vss vss vddp vddp ra1 sky130_fd_sc_hd__dfxtp_1
+xa2   clkb a2 vss vss vddp vddp ra2 sky130_fd_sc_hd__dfxtp_1
+xa3   clkb a3 vss vss vddp vddp ra3 sky130_fd_sc_hd__dfxtp_1
+
+* ------------------------------------------------------------------------------
+* Replica reset pulse
+* ------------------------------------------------------------------------------
+
+* Both replica flops are returned to their idle state by a pulse after the
+* falling edge, so each rising edge moves them exactly like an address bit.
+xrinv clkb        vss vss vddp vddp clkb_n    sky130_fd_sc_hd__inv_1
+xrdl0 clkb        vss vss vddp vddp clkb_d0   sky130_fd_sc_hd__clkdlybuf4s50_1
+xrdl1 clkb_d0     vss vss vddp vddp clkb_d1   sky130_fd_sc_hd__clkdlybuf4s50_1
+xrpul clkb_n clkb_d1 vss vss vddp vddp rep_rst_n sky130_fd_sc_hd__nand2_1
+
+* ------------------------------------------------------------------------------
+* Replica predecode, falling line
+* ------------------------------------------------------------------------------
+
+* Copies the predecoder path through its input inverter: flop rise, inv_1,
+* nand2_2, inv_4 and a line of eight nand3_1 inputs with its wire.
+xfq   clkb vddp rep_rst_n vss vss vddp vddp fall_q sky130_fd_sc_hd__dfrtp_1
+xfqn  fall_q           vss vss vddp vddp fall_q_n    sky130_fd_sc_hd__inv_1
+xfqd  fall_q vddp      vss vss vddp vddp fall_dummy  sky130_fd_sc_hd__nand2_2
+xfnd  fall_q_n vddp    vss vss vddp vddp fall_line_n sky130_fd_sc_hd__nand2_2
+xfdr  fall_line_n      vss vss vddp vddp fall_line   sky130_fd_sc_hd__inv_4
+xfl0  vddp vddp fall_line vss vss vddp vddp fall_l0 sky130_fd_sc_hd__nand3_1
+xfl1  vddp vddp fall_line vss vss vddp vddp fall_l1 sky130_fd_sc_hd__nand3_1
+xfl2  vddp vddp fall_line vss vss vddp vddp fall_l2 sky130_fd_sc_hd__nand3_1
+xfl3  vddp vddp fall_line vss vss vddp vddp fall_l3 sky130_fd_sc_hd__nand3_1
+xfl4  vddp vddp fall_line vss vss vddp vddp fall_l4 sky130_fd_sc_hd__nand3_1
+xfl5  vddp vddp fall_line vss vss vddp vddp fall_l5 sky130_fd_sc_hd__nand3_1
+xfl6  vddp vddp fall_line vss vss vddp vddp fall_l6 sky130_fd_sc_hd__nand3_1
+xfl7  vddp vddp fall_line vss vss vddp vddp fall_l7 sky130_fd_sc_hd__nand3_1
+* predecode line wire, as estimated in the decoder
+cfw   fall_line vss 10f
+
+* ------------------------------------------------------------------------------
+* Replica predecode, rising line
+* ------------------------------------------------------------------------------
+
+* The same path with opposite edges, so the pull-ups and the nand2 stack are
+* both covered at every process skew.
+xrq   clkb vss rep_rst_n vss vss vddp vddp rise_q sky130_fd_sc_hd__dfstp_1
+xrqn  rise_q           vss vss vddp vddp rise_q_n    sky130_fd_sc_hd__inv_1
+xrqd  rise_q vddp      vss vss vddp vddp rise_dummy  sky130_fd_sc_hd__nand2_2
+xrnd  rise_q_n vddp    vss vss vddp vddp rise_line_n sky130_fd_sc_hd__nand2_2
+xrdr  rise_line_n      vss vss vddp vddp rise_line   sky130_fd_sc_hd__inv_4
+xrl0  vddp vddp rise_line vss vss vddp vddp rise_l0 sky130_fd_sc_hd__nand3_1
+xrl1  vddp vddp rise_line vss vss vddp vddp rise_l1 sky130_fd_sc_hd__nand3_1
+xrl2  vddp vddp rise_line vss vss vddp vddp rise_l2 sky130_fd_sc_hd__nand3_1
+xrl3  vddp vddp rise_line vss vss vddp vddp rise_l3 sky130_fd_sc_hd__nand3_1
+xrl4  vddp vddp rise_line vss vss vddp vddp rise_l4 sky130_fd_sc_hd__nand3_1
+xrl5  vddp vddp rise_line vss vss vddp vddp rise_l5 sky130_fd_sc_hd__nand3_1
+xrl6  vddp vddp rise_line vss vss vddp vddp rise_l6 sky130_fd_sc_hd__nand3_1
+xrl7  vddp vddp rise_line vss vss vddp vddp rise_l7 sky130_fd_sc_hd__nand3_1
+crw   rise_line vss 10f
+
+* ------------------------------------------------------------------------------
+* Wordline enables
+* ------------------------------------------------------------------------------
+
+* wlen waits for both replica lines, then a margin buffer
+xrdone fall_line rise_line vss vss vddp vddp rep_done sky130_fd_sc_hd__and2b_1
+xmarg  rep_done            vss vss vddp vddp wlen_raw sky130_fd_sc_hd__buf_1
+
+* wlen falls with the clock, so no wordline outlives its address
+xwl   wlen_raw clkb vss vss vddp vddp wlen  sky130_fd_sc_hd__and2_2
+* and2_4 for 16 nand3_1 enable inputs and the decoder wire
+xrwl  wlen rd       vss vss vddp vddp rwlen sky130_fd_sc_hd__and2_4
+xwwl  wlen wr       vss vss vddp vddp wwlen sky130_fd_sc_hd__and2_4
+
+* ------------------------------------------------------------------------------
+* Precharge
+* ------------------------------------------------------------------------------
+
+* Precharge runs while clkb is low and is held on in isolation.
+* and2b_4 for 32 pmos gates and the column wire
+xpre  iso clkb vss vss vddp vddp pre_n sky130_fd_sc_hd__and2b_4
+.ends
