@@ -5,6 +5,8 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
+# A whole-macro run holds about 4 GB, so sign-off runs at most five at once.
+JOBS    ?= 5
 
 .PHONY: all netlists macro test check signoff blocks clean
 
@@ -36,7 +38,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run signoff/wakesram.toml
+	$(SIGNOFF) run signoff/wakesram.toml -j $(JOBS)
 
 check: test signoff
 

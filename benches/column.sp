@@ -23,9 +23,10 @@ vibias ib_src ibias 0
 * ==============================================================================
 * Stimulus through kit buffers on the bench supply
 * ==============================================================================
-* The array starts with word 5 set and every other word clear. Edge 1 reads
-* word 5 (held against 15 leaking cells), edge 2 reads word 4 (discharging).
-* Edges 3 to 66 write the checkerboard, read it, write its inverse, read it.
+* The array starts with word 0 set and every other word clear. The address
+* counts from word 0 at edge 1, so edge 1 reads word 0 (held against 15
+* leaking cells) and edge 2 reads word 1 (discharging). Edges 3 to 66 write
+* the checkerboard, read it, write its inverse and read it.
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 vrdy   rdy_s   0 {vdd}
@@ -34,15 +35,10 @@ vwe    we_s    0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd}
 +                    {tin + 18*tck} {vdd} {tin + 18*tck + 0.1n} 0
 +                    {tin + 34*tck} 0 {tin + 34*tck + 0.1n} {vdd}
 +                    {tin + 50*tck} {vdd} {tin + 50*tck + 0.1n} 0)
-* word 5 then word 4, then the counter from word 0 at edge 3
-va0i   a0_i    0 pwl(0 {vdd} {tin + tck} {vdd} {tin + tck + 0.1n} 0)
-va1i   a1_i    0 0
-va2i   a2_i    0 {vdd}
-va3i   a3_i    0 0
-va0c   a0_c    0 pulse(0 {vdd} {tin + 3*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
-va1c   a1_c    0 pulse(0 {vdd} {tin + 4*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
-va2c   a2_c    0 pulse(0 {vdd} {tin + 6*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
-va3c   a3_c    0 pulse(0 {vdd} {tin + 10*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
+va0    a0_s    0 pulse(0 {vdd} {tin + tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
+va1    a1_s    0 pulse(0 {vdd} {tin + 2*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
+va2    a2_s    0 pulse(0 {vdd} {tin + 4*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
+va3    a3_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
 vinv   inv_s   0 pulse(0 {vdd} {tin + 34*tck} 0.1n 0.1n {40*tck} {80*tck})
 
 xbclk  clk_s   0 0 bench bench clk     sky130_fd_sc_hd__buf_4
@@ -51,17 +47,13 @@ xbrstn rst_s   0 0 bench bench reset_n  sky130_fd_sc_hd__inv_1
 xbrdy  rdy_s   0 0 bench bench ready   sky130_fd_sc_hd__buf_2
 xben   en_s    0 0 bench bench en      sky130_fd_sc_hd__buf_2
 xbwe   we_s    0 0 bench bench we      sky130_fd_sc_hd__buf_2
-xa0mux a0_i a0_c count 0 0 bench bench a0_m sky130_fd_sc_hd__mux2_1
-xa1mux a1_i a1_c count 0 0 bench bench a1_m sky130_fd_sc_hd__mux2_1
-xa2mux a2_i a2_c count 0 0 bench bench a2_m sky130_fd_sc_hd__mux2_1
-xa3mux a3_i a3_c count 0 0 bench bench a3_m sky130_fd_sc_hd__mux2_1
-xba0   a0_m    0 0 bench bench a0      sky130_fd_sc_hd__buf_2
-xba1   a1_m    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
-xba2   a2_m    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
-xba3   a3_m    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
-xdata  a0_c inv_s 0 0 bench bench d_s sky130_fd_sc_hd__xor2_1
+xba0   a0_s    0 0 bench bench a0      sky130_fd_sc_hd__buf_2
+xba1   a1_s    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
+xba2   a2_s    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
+xba3   a3_s    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
+* checkerboard: bit 0 of word i is set for odd i, flipped by inv
+xdata  a0_s inv_s 0 0 bench bench d_s sky130_fd_sc_hd__xor2_1
 xbd0   d_s     0 0 bench bench d0      sky130_fd_sc_hd__buf_2
-vsel   count   0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd})
 
 * the sequencer's signals held in the awake state
 vlow   low 0 0
@@ -96,7 +88,7 @@ xcol q qb
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wd0 pre_n sae vcas vref vddp vdda vdd 0 column
 xiso dout0 qb low vdd 0 iso_out
-xcap clk dout0 0 0 bench bench cq sky130_fd_sc_hd__dfxtp_1
+xnext dout0 0 0 bench bench cq sky130_fd_sc_hd__inv_1
 cw_dout dout0 0 5f
 
 * ==============================================================================
@@ -137,8 +129,8 @@ cwl13 wwl13 0 27f
 cwl14 wwl14 0 27f
 cwl15 wwl15 0 27f
 
-* The other amplifiers fire on VCAS and SAE and sit on VREF through their
-* reference devices, so their kick lands on the shared nodes.
+* The other amplifiers fire on VCAS and SAE with their inputs on VREF, so
+* their kick lands on the shared nodes as in the macro.
 xload0  h0  l0  vref vref sae vcas vddp 0 sense_amp
 xload1  h1  l1  vref vref sae vcas vddp 0 sense_amp
 xload2  h2  l2  vref vref sae vcas vddp 0 sense_amp
@@ -158,14 +150,22 @@ xload14 h14 l14 vref vref sae vcas vddp 0 sense_amp
 * ==============================================================================
 * Stored pattern
 * ==============================================================================
-.ic v(xcol.xcell0.q)=0  v(xcol.xcell1.q)=0  v(xcol.xcell2.q)=0  v(xcol.xcell3.q)=0
-.ic v(xcol.xcell4.q)=0  v(xcol.xcell5.q)={vdda} v(xcol.xcell6.q)=0 v(xcol.xcell7.q)=0
-.ic v(xcol.xcell8.q)=0  v(xcol.xcell9.q)=0  v(xcol.xcell10.q)=0 v(xcol.xcell11.q)=0
-.ic v(xcol.xcell12.q)=0 v(xcol.xcell13.q)=0 v(xcol.xcell14.q)=0 v(xcol.xcell15.q)=0
-.ic v(xcol.xcell0.qb)={vdda}  v(xcol.xcell1.qb)={vdda}  v(xcol.xcell2.qb)={vdda}  v(xcol.xcell3.qb)={vdda}
-.ic v(xcol.xcell4.qb)={vdda}  v(xcol.xcell5.qb)=0       v(xcol.xcell6.qb)={vdda}  v(xcol.xcell7.qb)={vdda}
-.ic v(xcol.xcell8.qb)={vdda}  v(xcol.xcell9.qb)={vdda}  v(xcol.xcell10.qb)={vdda} v(xcol.xcell11.qb)={vdda}
-.ic v(xcol.xcell12.qb)={vdda} v(xcol.xcell13.qb)={vdda} v(xcol.xcell14.qb)={vdda} v(xcol.xcell15.qb)={vdda}
+.ic v(xcol.xcell0.q)={vdda} v(xcol.xcell0.qb)=0
+.ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdda}
+.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdda}
+.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdda}
+.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdda}
+.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdda}
+.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdda}
+.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdda}
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdda}
+.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdda}
+.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdda}
+.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdda}
+.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdda}
+.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdda}
+.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdda}
+.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdda}
 
 * ==============================================================================
 * Measurements
@@ -186,17 +186,21 @@ meas tran rbl_fall find v(xcol.rbl) when v(sae)=$&half rise=1 td=50n
 let rbl_diff_mv = (rbl_held - rbl_fall)*1000
 print rbl_diff_mv
 
-* differential kick on the inputs in the first 0.3 ns of the held decision
+* margins against the sampled reference at the same instants
+meas tran refn_held find v(xcol.refn) when v(sae)=$&half rise=1 td=30n
+meas tran refn_fall find v(xcol.refn) when v(sae)=$&half rise=1 td=50n
+let held_margin_mv = (rbl_held - refn_held)*1000
+let fall_margin_mv = (refn_fall - rbl_fall)*1000
+print held_margin_mv fall_margin_mv
+
+* differential kick: change of RBL - REFN over the first 0.5 ns of the held
+* decision
 meas tran t_sae when v(sae)=$&half rise=1 td=30n
-let t_end = t_sae + 0.3e-9
+let t_end = t_sae + 0.5e-9
 let diff = v(xcol.rbl) - v(xcol.refn)
 meas tran diff_at_sae find diff at=$&t_sae
-meas tran diff_max max diff from=$&t_sae to=$&t_end
-meas tran diff_min min diff from=$&t_sae to=$&t_end
-let kick = diff_max - diff_at_sae
-if diff_at_sae - diff_min > kick
-  let kick = diff_at_sae - diff_min
-end
+meas tran diff_late find diff at=$&t_end
+let kick = abs(diff_late - diff_at_sae)
 let kick_mv = kick*1000
 print kick_mv
 

@@ -49,12 +49,15 @@ xcell13 wbl wblb rbl 0   0   vdda 0   bitcell
 xcell14 wbl wblb rbl 0   0   vdda 0   bitcell
 xcell15 wbl wblb rbl 0   0   vdda 0   bitcell
 crbl   rbl  0 6f
+* matched input capacitor, as in the column
+xcap_rbl  0 rbl  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
 * Reference side
 * ==============================================================================
 xref   refn pre_n vref vdd 0 ref_sample
 crefn  refn 0 6f
+xcap_refn 0 refn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
 * Precharge release at 2 ns, sense enable at 3 ns

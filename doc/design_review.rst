@@ -132,3 +132,76 @@ in the following table.
      - The retention bench gives neither sleep_ua nor wake_ns unless every
        word reads back correct and every blocked write was ignored.
      - retention bench; read-back unit test of the gating
+   * - 14
+     - A reset while ACTIVE with SLEEP high and CLK low closes the sequencer's
+       clock gate, so an isolation flop clocked only by the gated clock would
+       never set ISO, and a wake could then write random data while the
+       clamps are off.
+     - high
+     - Already handled. The ISO and PERI_RST flop has an asynchronous set from
+       RESET_N, so reset asserts ISO at once.
+     - Icarus sequencer testbench reset cases in the pytest suite; the
+       sequencer_reset row waits for the sequencer_rtl bench
+   * - 15
+     - At ff VDDP decays in 6 to 40 us with nothing discharging it, so a
+       sleep current taken only after VDDP settles costs hours of CPU.
+     - medium
+     - The header passes only a few nA at any VDDP, so sleep_ua is averaged
+       over the last microsecond of a 64-cycle sleep and VDDP is printed at
+       release instead.
+     - retention bench, sleep_ua and vddp_release_v
+   * - 16
+     - A boost that ends at the falling edge after WAKING is entered charges
+       VCAS for only about 9 ns, short of the 20 ns settling budget.
+     - medium
+     - Boost is high for the whole WAKING state (20 ns).
+     - seq_wake block testbench (boost_ns), retention bench vcas_settle_ns
+   * - 17
+     - read_energy counted VDD, VDDA and IBIAS but not VREF, which recharges
+       the sampled reference every read, while sleep_ua counts VREF.
+     - low
+     - read_energy_pj counts VREF too.
+     - read-back unit test of the energy, macro bench
+   * - 18
+     - DOUT shows the power-up state of the output latch for about 14 ns
+       after ISO is released, so a wake time taken at the first matching
+       DOUT could come out early.
+     - low
+     - Already handled. wake_ns is taken at the valid time of the first read
+       that the macro performs after the release.
+     - read-back unit test of the wake time, retention bench
+   * - 19
+     - The reference device's n-well on VDD adds a third well potential to
+       every column, which costs well spacing in the layout.
+     - low
+     - Not built yet. The column layout may put the reference device in the
+       always-on VDDA well, which is at the same voltage.
+     - column layout step (pending)
+
+2. Design failures found in simulation
+======================================
+
+These cases were not found by a review but by the first transistor runs.
+Each has a design note with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Held reads in the column read as 0 after the input pair's
+       common-mode kick (about 0.5 V on both floating inputs, 10 % larger on
+       RBL) ate the 70 mV held margin.
+     - high
+     - VREF lowered to VDD - 250 mV, 25 fF matched gate capacitance on RBL
+       and REFN.
+     - column and macro benches, kick_mv
+   * - The whole-macro transient did not finish in 30 CPU minutes, because
+       kit devices cost set-up time that grows faster than their count.
+     - high
+     - Lumped reference dummy, inv_1 output loads, nand3_1 wordline NAND,
+       KLU, no second batch run.
+     - CPU time of each bench, recorded in the results

@@ -7,14 +7,12 @@
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-* The switch sits above the VCAS device, so the biased channel stays formed
-* through reset. With the order reversed every firing pulled about 60 mV off
-* VCAS at ss and cost 0.4 ns in the decision.
-* wide, so the current source keeps the headroom
-xmtail source sae  tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
+* clocked switch at the foot, wide so it drops little of the headroom
+xmtail tail   sae  vss  vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ten times the bias diode
-xmcas  tail   vcas vss  vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15
+* cascode on the switch, biased from VCAS at ten times the bias diode, so the
+* tail current and the pair's overdrive stay put as the bitline level moves
+xmcas  source vcas tail vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
