@@ -7,11 +7,11 @@
 * and the checkerboard held. SLEEP falls after edge 2, writes at edges 3 and 4
 * (READY low) must be ignored, and edges 5 and 6 read words 0 and 1. SLEEP
 * rises before edge 7, whose write must be ignored, and the macro sleeps from
-* edge 8 to edge 72 with writes presented throughout. After the second release
-* the writes at edges 73 and 74 must be ignored, and edges 75 to 90 read every
+* edge 8 to edge 40 with writes presented throughout. After the second release
+* the writes at edges 41 and 42 must be ignored, and edges 43 to 58 read every
 * word. Every presented write carries the inverse of the stored word.
 * VDDP takes tens of microseconds to decay at ff, but the header passes only a
-* few nA at any VDDP, so the sleep current is taken over the last microsecond
+* few nA at any VDDP, so the sleep current is taken over the last 0.5 us
 * before the second release without waiting for VDDP to settle.
 .param tck = 20n
 .param tedge = 10n
@@ -28,11 +28,11 @@ vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 pwl(0 {vdd} {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
 +                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
-+                    {tin + 72*tck} {vdd} {tin + 72*tck + 0.1n} 0)
++                    {tin + 40*tck} {vdd} {tin + 40*tck + 0.1n} 0)
 ven    en_s    0 {vdd}
 vwe    we_s    0 pwl(0 {vdd} {tin + 4*tck} {vdd} {tin + 4*tck + 0.1n} 0
 +                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
-+                    {tin + 74*tck} {vdd} {tin + 74*tck + 0.1n} 0)
++                    {tin + 42*tck} {vdd} {tin + 42*tck + 0.1n} 0)
 va0    a0_s    0 pulse(0 {vdd} {tin + 5*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
 va1    a1_s    0 pulse(0 {vdd} {tin + 6*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
 va2    a2_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
@@ -71,7 +71,7 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * Run
 * ==============================================================================
-.tran 0.5n {tedge + 91*tck}
+.tran 0.5n {tedge + 59*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode
 * does not run it a second time.

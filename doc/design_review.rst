@@ -103,8 +103,10 @@ The findings of the first review are listed in the following table.
      - SAE fires in read cycles only and DOUT holds through writes.
      - macro bench reads after writes
 
-The second review worked cases on the changed plan. Its findings are listed
-in the following table.
+Later reviews worked cases on the changed plan. Items 12 and 13 came from a
+second reading of the plan, items 14 to 19 from a review of the changes that
+fixed them, and items 20 to 27 from a review of the changes made during the
+first transistor build. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +179,64 @@ in the following table.
      - Not built yet. The column layout may put the reference device in the
        always-on VDDA well, which is at the same voltage.
      - column layout step (pending)
+   * - 20
+     - With IBIAS fed straight into the diode, a diode that stayed
+       diode-connected in sleep would draw the bench's 10 uA, and sleep_ua
+       (which counts IBIAS) would reach about 13 uA.
+     - high
+     - Already handled. The diode's gate is VCAS, which the BIAS_EN switch
+       disconnects and a clamp holds low in sleep, so the diode is off and the
+       pin carries only NMOS diffusions.
+     - retention bench, sleep_ua at ff counts IBIAS
+   * - 21
+     - The clocked switch had been moved above the VCAS device, which is not
+       the cascode on the switch that the specification names.
+     - high
+     - Fixed. The cascode on the switch is restored. The bias block's kick
+       budget (30 mV) and the amplifier's decision budget (0.5 ns) are missed
+       at ss (83 mV, 0.56 ns); both are plan budgets and stay open.
+     - sense_bias and sense_decision block testbenches, macro access_ns
+   * - 22
+     - With VREF at VDD - 250 mV the plan's 250 mV swing target would leave a
+       discharging RBL above REFN, and the extra input capacitance and hot
+       ss cut the swing.
+     - medium
+     - The column bench prints the held and the discharging margin against
+       REFN at every corner. Balancing VREF between them is open.
+     - column bench, held_margin_mv and fall_margin_mv
+   * - 23
+     - A 10 % REFN to RBL capacitance match leaves 27 to 50 mV of
+       differential kick against the 15 mV budget.
+     - medium
+     - REFN carries the same wire estimate as RBL and the lumped dummy keeps
+       the summed drain perimeter. The measured kick (about 42 mV at tt) is
+       still over the plan budget and stays open.
+     - column bench, kick_mv
+   * - 24
+     - A write that carries the data already stored cannot show that it was
+       ignored.
+     - medium
+     - Already handled. Every write presented at the sleep edge, in sleep or
+       before READY carries the inverse of the stored word.
+     - retention bench read-back
+   * - 25
+     - A header drawn with 1 um fingers would leak 0.69 uA at ff.
+     - low
+     - Already handled. The header is eight single fingers of 80 um.
+     - seq_header block testbench, retention sleep_ua
+   * - 26
+     - The input MOS capacitor loses about a quarter of its value below
+       0.7 V, so a model with one constant C_RBL is off.
+     - low
+     - Not built yet. The bitline model must fit C_RBL(V).
+     - model (pending)
+   * - 27
+     - Only the cold wake starts from VDDP at 0 V, and the retention run is
+       longer than the plan's 64 cycles.
+     - low
+     - wake_ns is the worse of the cold and the warm wake. The CPU time of
+       the retention run is recorded with the results.
+     - retention bench
 
 2. Design failures found in simulation
 ======================================

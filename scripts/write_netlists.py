@@ -106,7 +106,9 @@ xhdr     vddp hdr_n vdd vss header
                      + " rwlen wwlen pre_n clkb rd clk en we " + bus("a", 4) + " " + bus("d", BITS)
                      + " ready sleep peri_rst iso vddp vss control").split()
     text.append("xctl\n" + continued(control_ports) + "\n")
-    text.append("xrow\n" + continued(wordlines + bus("ra", 4).split()
+    # the decoder lists its read wordlines first
+    decoder_lines = bus("rwl", WORDS).split() + bus("wwl", WORDS).split()
+    text.append("xrow\n" + continued(decoder_lines + bus("ra", 4).split()
                                       + "rwlen wwlen iso vddp vss row_decoder".split()) + "\n")
     text.append("""xbias    vcas ibias bias_en boost vddp vss bias
 xsae     sae clkb rd vcas vddp vss sae_delay
