@@ -48,13 +48,15 @@ check: test signoff
 
 BLOCK_BENCHES = array:array_read array:array_leak array:array_write array:array_precharge \
                 array:array_wordline sense:sense_decision sense:sense_refcap sense:sense_bias \
-                sense:sense_delay top:top_control seq:seq_wake
+                sense:sense_delay top:top_control top:top_output seq:seq_wake seq:seq_header
 
+# Every testbench runs even when one misses a block budget; the target fails
+# at the end if any did.
 blocks: all
-	@for item in $(BLOCK_BENCHES); do \
+	@status=0; for item in $(BLOCK_BENCHES); do \
 	    config=$${item%%:*}; bench=$${item#*:}; \
-	    $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $(CORNER) || exit 1; \
-	done
+	    $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $(CORNER) --out build/blocks/$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
