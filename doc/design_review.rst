@@ -265,3 +265,14 @@ Each has a design note with its cause and fix.
      - Lumped reference dummy, inv_1 output loads, nand3_1 wordline NAND,
        KLU, no second batch run.
      - CPU time of each bench, recorded in the results
+   * - The macro netlist passed the column's wordline order to the row
+       decoder, so reads raised write wordlines and DOUT never moved.
+     - high
+     - The netlist writer passes the decoder's own order.
+     - macro bench, function rows
+   * - The column testbench's address sequence skipped words 12 to 15 and
+       read once at the first edge after reset.
+     - low
+     - Counter sources for every address bit, EN raised after the first
+       edge.
+     - column bench read-back
