@@ -276,3 +276,11 @@ Each has a design note with its cause and fix.
      - Counter sources for every address bit, EN raised after the first
        edge.
      - column bench read-back
+   * - The whole sign-off at reltol=3e-3 read wrong bits in the macro at ff
+       and fs, in 3 of 50 column samples and in every retention run, where
+       the default tolerance had read every word.
+     - high
+     - Not found yet. The rows are pending with their figures. A cheaper
+       column bench must let sign-off run at the default tolerance, and the
+       WLEN replica needs more margin.
+     - sign-off run; design note on the solver tolerance
