@@ -60,7 +60,7 @@ The figures of the four sign-off benches in the same run are listed below. Error
 | Discharging margin, mV (column) | 1546 | 1055 | 1681 | 1332 | 1181 |
 | Differential kick, mV (column) | 39 | 50 | 21 | 38 | 51 |
 
-The retention bench runs where its rows ask: at ss (0 and 85 C) it read 48 and 64 wrong bits and at ff 80, so it printed neither wake_ns nor sleep_ua. VCAS settled in 42, 40 and 42 ns, and VDDP was 1 mV at the cold release. The sense_offset bench gave a sigma of 7.75 mV at tt. Run outside sign-off with `signoff sim` at the same tolerance, it gave 4.81 mV at ss, 6.23 mV at sf, 5.51 mV at fs and 8.54 mV at ff. The specification judges the offset at tt only, so the ff figure is not a row, but it is above 8 mV.
+The retention bench runs where its rows ask: at ss (0 and 85 C) it read 48 and 64 wrong bits and at ff 80, so it printed neither wake_ns nor sleep_ua. VCAS settled in 42, 40 and 42 ns, and VDDP was 1 mV at the cold release. The sense_offset bench gave a sigma of 7.75 mV at tt. Run outside sign-off with `signoff sim` at the same tolerance, it gave 4.81 mV at ss, 6.23 mV at sf, 5.51 mV at fs and 8.54 mV at ff. The specification judges the offset at tt only, so the ff figure is not a row, but it is above 8 mV. The retention bench, also run outside sign-off at tt, sf and fs at this tolerance, read 104, 64 and 112 wrong bits.
 
 ### 2.3 Runs at the default tolerance
 
