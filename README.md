@@ -25,7 +25,7 @@ All figures come from the schematic: every block as transistors with estimated w
 
 ### 2.1 Sign-off rows
 
-The rows of the specification, as judged by `signoff run signoff/wakesram.toml -j 5` in a clean clone of commit c17c96a (the run that CI makes, at reltol=3e-3), are listed in the following table. The last line of that run was SIGNOFF FAIL, because the four rows that missed were not yet on the pending list. They are on it now with their figures, and nothing else changed in the circuits, benches or configuration, but the run was not repeated after that change. Nothing is signed off.
+The rows of the specification, as judged by `signoff run signoff/wakesram.toml -j 5` in a clean clone of commit c17c96a (the run that CI makes, at reltol=3e-3), are listed in the following table. The last line of that run was SIGNOFF FAIL, because the four rows that missed were not yet on the pending list. They are on it now with their figures. Since that run only comments and documents have changed, and the run was not repeated. Nothing is signed off.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
