@@ -228,10 +228,11 @@ def wlen_margin_ns(signals, vdd, performed, period):
     time = signals["time"]
     lines = need(signals, *[f"xdut.xrow.p{half}{index}" for half in "lh" for index in range(4)])
     enables = {True: need(signals, "xdut.wwlen")[0], False: need(signals, "xdut.rwlen")[0]}
+    enable_rises = {write: crossings(time, enable, vdd / 2, +1) for write, enable in enables.items()}
     moves = np.sort(np.concatenate([crossings(time, line, vdd / 2) for line in lines]))
     worst = None
     for edge, is_write, _, _ in performed:
-        rise = first_after(crossings(time, enables[is_write], vdd / 2, +1), edge, edge + period / 2)
+        rise = first_after(enable_rises[is_write], edge, edge + period / 2)
         if rise is None:
             raise ReadbackError(f"no wordline enable at {edge * 1e9:.2f} ns")
         settle = last_within(moves, edge, edge + period / 2)
