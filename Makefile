@@ -8,7 +8,7 @@ CORNER  ?= tt
 # A whole-macro run holds about 4 GB, so sign-off runs at most five at once.
 JOBS    ?= 5
 
-.PHONY: all netlists macro test check signoff blocks clean
+.PHONY: all netlists macro test check signoff blocks convergence clean
 
 all: build/spice/wake_seq.spice build/netlists/spice/wakesram.spice
 
@@ -41,6 +41,15 @@ signoff: all
 	$(SIGNOFF) run signoff/wakesram.toml -j $(JOBS)
 
 check: test signoff
+
+# ------------------------------------------------------------------------------
+# Convergence, outside sign-off
+# ------------------------------------------------------------------------------
+
+# The column and macro benches at tt with the sign-off options, then with
+# reltol=1e-4 and a 50 ps largest step. Every figure must agree.
+convergence: all
+	$(PYTHON) scripts/convergence.py --corner tt column macro
 
 # ------------------------------------------------------------------------------
 # Block testbenches, outside sign-off

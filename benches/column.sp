@@ -5,7 +5,9 @@
 * ==============================================================================
 .param tck = 20n
 .param tedge = 10n
-.param tin = {tedge + 5n}
+* Inputs change with the falling clock edge, which already sets the time step,
+* so the stimulus adds few time points of its own.
+.param tin = {tedge + tck/2}
 
 vvdd   vdd   0 {vdd}
 vvddp  vddp  0 {vdd}
@@ -170,6 +172,10 @@ xload14 h14 l14 vref vref sae vcas vddp 0 sense_amp
 * ==============================================================================
 * Measurements
 * ==============================================================================
+* Only the vectors that the measurements read are kept, which saves memory.
+.save v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0)
++ v(dout0) v(sae) v(xcol.rbl) v(xcol.refn) v(vdd)
+
 .tran 0.5n {tedge + 67*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode

@@ -58,6 +58,15 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * Run
 * ==============================================================================
+* Only the vectors that the measurements read are kept, which saves memory.
+.save v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0)
++ v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13)
++ v(d14) v(d15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd)
++ i(vvdda) i(vibias) i(vvref) v(vdd) v(vdda) v(ibias) v(vref) v(xdut.sae)
++ v(xdut.xrow.pl0) v(xdut.xrow.pl1) v(xdut.xrow.pl2) v(xdut.xrow.pl3) v(xdut.xrow.ph0)
++ v(xdut.xrow.ph1) v(xdut.xrow.ph2) v(xdut.xrow.ph3) v(xdut.rwlen) v(xdut.wwlen)
+
 .tran 0.5n {tedge + 66*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode

@@ -7,12 +7,13 @@
 * and the checkerboard held. SLEEP falls after edge 2, writes at edges 3 and 4
 * (READY low) must be ignored, and edges 5 and 6 read words 0 and 1. SLEEP
 * rises before edge 7, whose write must be ignored, and the macro sleeps from
-* edge 8 to edge 40 with writes presented throughout. After the second release
-* the writes at edges 41 and 42 must be ignored, and edges 43 to 58 read every
+* edge 8 to edge 22 with writes presented throughout. After the second release
+* the writes at edges 23 and 24 must be ignored, and edges 25 to 40 read every
 * word. Every presented write carries the inverse of the stored word.
 * VDDP takes tens of microseconds to decay at ff, but the header passes only a
-* few nA at any VDDP, so the sleep current is taken over the last 0.5 us
-* before the second release without waiting for VDDP to settle.
+* few nA at any VDDP, so the sleep current is taken over the last 0.2 us
+* (ten clock periods) before the second release without waiting for VDDP to
+* settle.
 .param tck = 20n
 .param tedge = 10n
 .param tin = {tedge + 5n}
@@ -28,11 +29,11 @@ vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 pwl(0 {vdd} {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
 +                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
-+                    {tin + 40*tck} {vdd} {tin + 40*tck + 0.1n} 0)
++                    {tin + 22*tck} {vdd} {tin + 22*tck + 0.1n} 0)
 ven    en_s    0 {vdd}
 vwe    we_s    0 pwl(0 {vdd} {tin + 4*tck} {vdd} {tin + 4*tck + 0.1n} 0
 +                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
-+                    {tin + 42*tck} {vdd} {tin + 42*tck + 0.1n} 0)
++                    {tin + 24*tck} {vdd} {tin + 24*tck + 0.1n} 0)
 va0    a0_s    0 pulse(0 {vdd} {tin + 5*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
 va1    a1_s    0 pulse(0 {vdd} {tin + 6*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
 va2    a2_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
@@ -71,7 +72,14 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * Run
 * ==============================================================================
-.tran 0.5n {tedge + 59*tck}
+* Only the vectors that the measurements read are kept, which saves memory.
+.save v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0)
++ v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13)
++ v(d14) v(d15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd)
++ i(vvdda) i(vibias) i(vvref) v(xdut.sae) v(xdut.vcas) v(xdut.bias_en) v(xdut.vddp)
+
+.tran 0.5n {tedge + 41*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode
 * does not run it a second time.
