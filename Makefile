@@ -5,8 +5,10 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
-# A whole-macro run holds about 4 GB, so sign-off runs at most five at once.
-JOBS    ?= 5
+# A whole-macro run holds about 3.4 GB. Sign-off starts the five macro runs
+# first and the three retention runs only after the column samples, so eight
+# jobs never hold more than five macro-size runs at once.
+JOBS    ?= 8
 
 .PHONY: all netlists macro test check signoff blocks convergence clean
 

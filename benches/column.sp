@@ -176,6 +176,9 @@ xload14 h14 l14 vref vref sae vcas vddp 0 sense_amp
 .save v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0)
 + v(dout0) v(sae) v(xcol.rbl) v(xcol.refn) v(vdd)
 
+* Device bypass cuts this run by about a fifth. The convergence target checks
+* this bench's figures with it against a tight reference without it.
+.option bypass=1
 .tran 0.5n {tedge + 67*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode

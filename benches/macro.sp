@@ -5,7 +5,7 @@
 * ==============================================================================
 .param tck = 20n
 .param tedge = 10n
-.param tin = {tedge + 5n}
+.param tin = {tedge + tck/2}
 
 .include benches/macro_fixture.inc
 
@@ -13,7 +13,8 @@
 * Stimulus through kit buffers on the bench supply
 * ==============================================================================
 * Accesses start at edge 2 (50 ns): 16 writes, 16 reads, 16 inverse writes,
-* 16 reads. Inputs change 5 ns after each rising edge.
+* 16 reads. Inputs change with the falling clock edge, which already sets the
+* time step, so the stimulus adds few time points of its own.
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 0
@@ -67,6 +68,9 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 + v(xdut.xrow.pl0) v(xdut.xrow.pl1) v(xdut.xrow.pl2) v(xdut.xrow.pl3) v(xdut.xrow.ph0)
 + v(xdut.xrow.ph1) v(xdut.xrow.ph2) v(xdut.xrow.ph3) v(xdut.rwlen) v(xdut.wwlen)
 
+* Device bypass cuts this run by about a fifth. The convergence target checks
+* this bench's figures with it against a tight reference without it.
+.option bypass=1
 .tran 0.5n {tedge + 66*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode

@@ -35,8 +35,8 @@ class ConvergenceError(Exception):
 # ------------------------------------------------------------------------------
 
 def reference_deck(text):
-    """The deck with its transient limited to a 50 ps largest step."""
-    lines = text.split("\n")
+    """The deck without device bypass and with its transient limited to a 50 ps largest step."""
+    lines = [line for line in text.split("\n") if not re.fullmatch(r"\.options?\s+bypass\s*=\s*1\s*", line, re.I)]
     found = 0
     for index, line in enumerate(lines):
         match = re.fullmatch(r"\.tran\s+(\S+)\s+(\{[^}]*\}|\S+)\s*", line)

@@ -27,6 +27,12 @@ def test_reference_deck_limits_the_step():
     assert ".tran 0.05n {tedge + 67*tck} 0 0.05n\n" in convergence.reference_deck(deck)
 
 
+def test_reference_deck_drops_bypass():
+    deck = "* title\n.option bypass=1\n.tran 0.5n 10n\n"
+    assert "bypass" not in convergence.reference_deck(deck)
+    assert "bypass" not in convergence.reference_deck(deck.replace(".option", ".OPTIONS"))
+
+
 def test_reference_deck_needs_one_transient():
     with pytest.raises(convergence.ConvergenceError):
         convergence.reference_deck("* title\nvclk a 0 1\n")

@@ -2,7 +2,7 @@
 include = "signoff/wakesram.limits.toml"
 
 [spice]
-options = "klu bypass=1"
+options = "klu"
 
 [[bench]]
 name    = "macro"
