@@ -238,6 +238,42 @@ first transistor build. They are listed in the following table.
        the retention run is recorded with the results.
      - retention bench
 
+The review of the first transistor build found the cases below among others.
+The ones listed here are those that the simulation settings and the benches
+answer. Its cases on the guard during the wake ramp, the reset release and the
+sequencer recovery wait for the guard to be built, and the offset and VCAS
+kick budgets stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - At reltol=3e-3 held cells in the retention deck at ss and 0 C flipped
+       within one 0.5 ns step of the VDDP ramp with their write wordlines
+       below 20 mV, and edges moved by hundreds of picoseconds.
+     - high
+     - Sign-off runs at ngspice's default tolerances. The convergence target
+       compares the column and macro benches with reltol=1e-4 and a 50 ps
+       largest step.
+     - every sign-off row; convergence target
+   * - 29
+     - At the default tolerance the first build's benches needed about 320
+       CPU minutes, against 200 for the whole of CI, and eight macro-size
+       runs would need 27 GB.
+     - high
+     - The retention sleep is 14 cycles with a 0.2 us current window, the
+       column and macro decks use device bypass and change their inputs with
+       the falling clock edge, every deck saves only what its scripts read,
+       and sign-off runs eight jobs at once, of which at most five are
+       macro-size runs.
+     - CPU and memory table in README, from the sign-off run
+
 2. Design failures found in simulation
 ======================================
 
@@ -280,7 +316,30 @@ Each has a design note with its cause and fix.
        and fs, in 3 of 50 column samples and in every retention run, where
        the default tolerance had read every word.
      - high
-     - Not found yet. The rows are pending with their figures. A cheaper
-       column bench must let sign-off run at the default tolerance, and the
-       WLEN replica needs more margin.
+     - The errors were numerical. Sign-off runs at ngspice's default
+       tolerances, and the benches were made cheaper to pay for it.
      - sign-off run; design note on the solver tolerance
+   * - Device bypass, set for the whole sign-off, raised the offset sigma at
+       tt from 6.6 to 15.8 mV and the VCAS settling time at ss from 11 to
+       41 ns.
+     - high
+     - Bypass is set only in the column and macro decks, which the
+       convergence target checks against a reference without it.
+     - sense_offset and retention benches; convergence target; design note
+       on device bypass
+   * - The sense_offset bench reaches some of its operating points only
+       through ngspice's transient fallback. With the states of its 16
+       bitcells and its output latch set by .ic, the fallback stayed, and the
+       nominal offset moved between -6.0 and +4.0 mV.
+     - medium
+     - Not found yet. The offset sigma (6.63 mV) is met but depends on how
+       the bench starts, and the bench must be made to start from one
+       defined state before the 6 mV budget is judged.
+     - sense_offset bench (sign-off note on the operating point)
+   * - At the default tolerance the whole sign-off needed about 280 CPU
+       minutes, against 200 for CI.
+     - high
+     - Shorter retention sleep, bypass in the column and macro decks, inputs
+       with the falling clock edge, saved vectors only. The sign-off takes
+       188 CPU minutes and still about 30 minutes on 8 cores.
+     - CPU and memory table in README; design note on the sign-off CPU budget

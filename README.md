@@ -25,73 +25,87 @@ All figures come from the schematic: every block as transistors with estimated w
 
 ### 2.1 Sign-off rows
 
-The rows of the specification, as judged by `signoff run signoff/wakesram.toml -j 5` in a clean clone of commit c17c96a (the run that CI makes, at reltol=3e-3), are listed in the following table. The last line of that run was SIGNOFF FAIL, because the four rows that missed were not yet on the pending list. They are on it now with their figures. Since that run only comments and documents have changed, and the run was not repeated. Nothing is signed off.
+The rows of the specification, as judged by `signoff run signoff/wakesram.toml -j 6` in the work tree on the benches and circuits of commit 466dc33, are listed in the following table. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The last line of that run was SIGNOFF OPEN, because every row that failed is a part not built yet and stands on the pending list. Nothing is signed off.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | function_tt, bit errors at tt | 0 | 0 | tt | met |
-| function, bit errors | 0 | 9 | ff (8 at fs, 0 at tt, ss, sf) | missed, pending |
-| function_mismatch, bit errors of one column, 10 samples a corner | 0 | 2 | ff sample 10 (3 of 50 samples miss) | missed, pending |
-| access_time | <= 6 ns | 4.61 ns | ss | met |
-| bitline_difference | >= 120 mV | 1345 mV | ss | met |
-| sense_offset_sigma, 30 samples | <= 8 mV | 7.75 mV | tt | met |
-| wake_up | <= 80 ns | no figure | ss 0 and 85 C | missed, pending (read errors) |
-| sleep_current | <= 6 uA | no figure | ff | missed, pending (read errors) |
-| read_energy | <= 12 pJ | 7.95 pJ | tt | met |
+| function, bit errors | 0 | 0 | every corner | met |
+| function_mismatch, bit errors of one column, 10 samples a corner | 0 | 0 | all 50 samples | met |
+| access_time | <= 6 ns | 4.75 ns | ss | met |
+| bitline_difference | >= 120 mV | 1417 mV | fs | met |
+| sense_offset_sigma, 30 samples | <= 8 mV | 6.63 mV | tt | met |
+| wake_up | <= 80 ns | 59.8 ns | ss, 0 C | met |
+| sleep_current | <= 6 uA | 1.73 uA | ff | met |
+| sleep_current_stretch (stretch) | <= 2 uA | 1.73 uA | ff | met |
+| read_energy | <= 12 pJ | 7.72 pJ | tt | met |
 | model_swing | <= 10 % | no bench | | pending, model not built |
+| model_error_rate (stretch) | < 1e-9 | no bench | | not measured, model not built |
 | sequencer rows (5) | | no bench | | pending, not built |
 
-The planted fault (tests/faults/read_buffer_gate.patch) was caught by bitline_difference in the same run.
+The planted fault (tests/faults/read_buffer_gate.patch) was caught by bitline_difference in the same run. The run also noted that the sense_offset bench reached some of its operating points only through ngspice's transient fallback. The cause is not found. Setting the states of its 16 bitcells and of its output latch did not remove the fallback, and moved the nominal offset between -6.0 and +4.0 mV, so the offset figure depends on how that bench starts. The case is entered in the design review table.
 
 ### 2.2 Bench figures by corner
 
-The figures of the four sign-off benches in the same run are listed below. Errors are wrong bits over all reads. The held and discharging margins are the RBL level against REFN at SAE.
+The figures of the four sign-off benches in the same run are listed below. Errors are wrong bits over all reads. The held and discharging margins are the RBL level against REFN at SAE, and the mismatch lines give the worst of the 10 samples at each corner.
 
 | Figure (bench) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Bit errors (macro) | 0 | 0 | 9 | 0 | 8 |
-| Access time, ns (macro) | 4.09 | 4.61 | 3.78 | 4.40 | 3.97 |
-| Read energy, pJ (macro) | 7.95 | 6.40 | 11.14 | 6.14 | 6.71 |
-| SAE delay from CLK, ns (macro) | 2.79 | 3.31 | 2.73 | 2.97 | 2.87 |
-| WLEN margin after predecode, ns (macro) | 0.118 | 0.320 | 0.056 | 0.112 | 0.319 |
+| Bit errors (macro) | 0 | 0 | 0 | 0 | 0 |
+| Access time, ns (macro) | 3.90 | 4.75 | 3.42 | 4.65 | 3.95 |
+| Read energy, pJ (macro) | 7.72 | 6.06 | 10.63 | 5.95 | 6.52 |
+| SAE delay from CLK, ns (macro) | 2.79 | 3.26 | 2.63 | 2.99 | 2.85 |
+| WLEN margin after predecode, ns (macro) | 0.413 | 0.615 | 0.305 | 0.471 | 0.539 |
 | Bit errors, nominal (column) | 0 | 0 | 0 | 0 | 0 |
-| RBL difference at SAE, mV (column) | 1803 | 1345 | 1938 | 1584 | 1478 |
-| Held margin, mV (column) | 236 | 243 | 209 | 223 | 240 |
-| Discharging margin, mV (column) | 1546 | 1055 | 1681 | 1332 | 1181 |
-| Differential kick, mV (column) | 39 | 50 | 21 | 38 | 51 |
+| RBL difference at SAE, mV (column) | 1807 | 1516 | 1949 | 1624 | 1417 |
+| Held margin, mV (column) | 243 | 242 | 218 | 246 | 246 |
+| Discharging margin, mV (column) | 1539 | 1257 | 1709 | 1354 | 1162 |
+| Differential kick, mV (column) | 53 | 58 | 37 | 63 | 60 |
+| Bit errors, 10 samples (column) | 0 | 0 | 0 | 0 | 0 |
+| Least RBL difference, mV (column samples) | 1750 | 667 | 1932 | 1487 | 876 |
+| Least held margin, mV (column samples) | 218 | 236 | 210 | 225 | 228 |
+| Least discharging margin, mV (column samples) | 1477 | 411 | 1680 | 1216 | 616 |
+| Largest differential kick, mV (column samples) | 70 | 70 | 55 | 73 | 71 |
 
-The retention bench runs where its rows ask: at ss (0 and 85 C) it read 48 and 64 wrong bits and at ff 80, so it printed neither wake_ns nor sleep_ua. VCAS settled in 42, 40 and 42 ns, and VDDP was 1 mV at the cold release. The sense_offset bench gave a sigma of 7.75 mV at tt. Run outside sign-off with `signoff sim` at the same tolerance, it gave 4.81 mV at ss, 6.23 mV at sf, 5.51 mV at fs and 8.54 mV at ff. The specification judges the offset at tt only, so the ff figure is not a row, but it is above 8 mV. The retention bench, also run outside sign-off at tt, sf and fs at this tolerance, read 104, 64 and 112 wrong bits.
+The retention bench runs where its rows ask, and its figures are listed in the next table. Sleep current is averaged over the last 0.2 us before the second release, four clock cycles after the header has turned off, so it still holds some of the settling that follows the header's turn-off. A 0.5 us window three cycles later gave 1.05 uA at ff in an earlier deck.
 
-### 2.3 Runs at the default tolerance
-
-The same benches on the same circuits at ngspice's default tolerance (reltol=1e-3), run with `signoff sim` at KLU only, gave the figures below. They are not what sign-off judges, and they are listed because they differ from it (see the design note on the solver tolerance).
-
-| Figure (bench, run) | tt | ss 0 C | ss 85 C | ff 0 C | ff 85 C |
-|---|---|---|---|---|---|
-| Bit errors (macro) | 0 | 0 | | | 0 |
-| Access time, ns (macro) | 3.92 | 4.70 | | | 3.41 |
-| Read energy, pJ (macro) | 7.74 | 6.06 | | | 10.57 |
-| WLEN margin, ns (macro) | 0.42 | 0.64 | | | 0.30 |
-| Bit errors (retention) | | 0 | 0 | 0 | 0 |
-| Wake-up, ns (retention) | | 59.8 | 59.5 | 58.4 | 58.4 |
-| Sleep current, uA (retention) | | 0.41 | 0.53 | 0.81 | 1.05 |
-| VCAS settling after BIAS_EN, ns (retention) | | 11.6 | 36.2 | 42.0 | 42.0 |
-| Offset sigma, 30 samples, mV (sense_offset) | 6.63 | | | | |
-
-The macro and retention runs were made on the circuits of commit 18330f9 and the offset run on those of commit 484c9e5, which are the same as those of c17c96a.
-
-### 2.4 CPU time of the benches
-
-Each run is one ngspice process on one core. The times below are wall-clock times of single runs in the sign-off run above, with five runs side by side.
-
-| Bench | Runs in sign-off | Time of one run at tt | Plan budget |
+| Figure (retention) | ss, 0 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|
-| macro | 5 | 951 s | 900 s |
-| column | 55 nominal and mismatch, 5 for the fault | 235 s (samples 272 s) | 45 s |
-| sense_offset | 30 | 11 s | 20 s |
-| retention | 3 | 704 to 888 s at ss and ff | 900 s |
+| Bit errors | 0 | 0 | 0 |
+| Wake-up, ns | 59.8 | 59.6 | 58.5 |
+| Sleep current, uA | 0.76 | 1.01 | 1.73 |
+| VCAS settling after BIAS_EN, ns | 11.0 | 19.9 | 42.0 |
+| VDDP at the first release, mV | 0.9 | 0.8 | 1.1 |
 
-The whole sign-off took 83 minutes on 8 cores, against the plan's 27. The column bench is over its budget by a factor of five, because each kit transistor instance costs set-up time and memory (see the design note on set-up cost). It is the first bench to shorten.
+The sense_offset bench gave a sigma of 6.63 mV and a mean of -4.24 mV from 30 samples at tt. The plan's budgets hold for the access time (4.8 ns), the WLEN margin (0.2 ns), both margins against REFN in every mismatch sample (150 mV) and the VCAS settling at ss (20 ns). The differential kick (15 mV) and the offset sigma (6 mV) are over their plan budgets.
+
+### 2.3 Convergence
+
+`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. The column figures of that run on commit 466dc33 are listed below. The macro's reference run had not finished when this table was written, so the macro's bypass is backed so far only by two `signoff sim` runs of the macro at tt, with and without bypass at the default tolerance (inputs then changing 5 ns after the edge), which differed by no more than 11 ps or 0.1 % in any figure.
+
+| Figure (column, tt) | Sign-off | Reference | Difference | Agrees |
+|---|---|---|---|---|
+| Bit errors | 0 | 0 | 0 | yes |
+| RBL difference, mV | 1807.3 | 1813.6 | -0.35 % | yes |
+| Held margin, mV | 243.3 | 248.3 | -2.03 % | no |
+| Discharging margin, mV | 1539.4 | 1556.0 | -1.07 % | yes |
+| Differential kick, mV | 53.3 | 75.3 | -29.2 % | no |
+
+The kick is a small difference of two swings on floating nodes and is the figure that the default tolerance moves most. The held margin misses the 2 % bound by a hair. Both are plan figures, not rows of the specification, but the target fails until they agree.
+
+### 2.4 CPU time and memory
+
+Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 15 s during the sign-off run above, so each time is short by up to 15 s. The whole run took 11,273 CPU-s (188 CPU minutes) and 36 minutes on 8 cores, with six jobs and the two convergence runs beside it. An earlier whole run, with bypass in every bench and eight jobs and nothing beside it, took 30 minutes and 193 CPU minutes.
+
+| Bench | Runs | CPU of one run, s | CPU in all, s | Peak memory of one run |
+|---|---|---|---|---|
+| macro | 5 | 516 to 606 | 2,834 | 3.44 GB |
+| column | 55 (nominal and samples) | 78 to 139, mean 106 | 5,829 | 1.02 GB |
+| column, planted fault | 5 | 97 to 112 | 515 | 1.02 GB |
+| retention | 3 | 427 to 473 | 1,330 | 3.44 GB |
+| sense_offset | 30 | about 14 (one `signoff sim` run at tt) | about 420 | 0.18 GB |
+
+The whole sign-off is inside the 200 CPU minutes of the CI budget, so a machine with 2 cores needs about 95 minutes for it. It is not yet inside 30 minutes on 8 cores, because the three retention runs start only after the column samples and set the end of the run. The five macro runs and the three retention runs hold 3.44 GB each, and `make signoff` runs eight jobs, of which at most five are macro-size at once.
 
 ### 2.5 Block testbenches
 
@@ -131,7 +145,7 @@ Two commands do all set-up on a fresh machine.
 | `make macro` | builds the sequencer netlist and runs the main job, the whole-macro bench at tt |
 | `bash .ci/run` | installs what the tests use, builds, runs pytest and then `signoff run signoff/wakesram.toml` whole |
 
-A whole-macro run holds about 4 GB, so `make signoff` passes `-j 5` to `signoff run`. `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner).
+A whole-macro run holds about 3.4 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.3). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner).
 
 ## 4. Operating conditions
 
@@ -155,7 +169,7 @@ The project's folders are listed below.
 | rtl/ | the wake sequencer in SystemVerilog and its Yosys script |
 | benches/ | the sign-off benches (macro, column, sense_offset, retention) and their shared fixture |
 | benches/blocks/ | block testbenches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER` |
-| scripts/ | the sequencer build, the netlist writer and the read-back measurement (readback.py) |
+| scripts/ | the sequencer build, the netlist writer, the read-back measurement (readback.py) and the convergence comparison (convergence.py) |
 | signoff/ | the sign-off configuration, the copied locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the design review table and one note per design failure |
