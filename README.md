@@ -81,7 +81,7 @@ The sense_offset bench gave a sigma of 6.63 mV and a mean of -4.24 mV from 30 sa
 
 ### 2.3 Convergence
 
-`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. The column figures of that run on commit 466dc33 are listed below. The macro's reference run had not finished when this table was written, so the macro's bypass is backed so far only by two `signoff sim` runs of the macro at tt, with and without bypass at the default tolerance (inputs then changing 5 ns after the edge), which differed by no more than 11 ps or 0.1 % in any figure.
+`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. The column figures of that run on commit 466dc33 are listed below. The macro's reference run was stopped after 34 CPU minutes, to free its memory for the CI run, and has not been made. At the column's pace it needs about two hours on one core. The macro's bypass is backed so far only by two `signoff sim` runs of the macro at tt, with and without bypass at the default tolerance (inputs then changing 5 ns after the edge), which differed by no more than 11 ps or 0.1 % in any figure.
 
 | Figure (column, tt) | Sign-off | Reference | Difference | Agrees |
 |---|---|---|---|---|
