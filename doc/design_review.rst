@@ -149,7 +149,7 @@ first transistor build. They are listed in the following table.
        sleep current taken only after VDDP settles costs hours of CPU.
      - medium
      - The header passes only a few nA at any VDDP, so sleep_ua is averaged
-       over the last microsecond of a 64-cycle sleep and VDDP is printed at
+       over the last 0.2 us of a 14-cycle sleep and VDDP is printed at
        release instead.
      - retention bench, sleep_ua and vddp_release_v
    * - 16
