@@ -328,13 +328,18 @@ Each has a design note with its cause and fix.
      - sense_offset and retention benches; convergence target; design note
        on device bypass
    * - The sense_offset bench reaches some of its operating points only
-       through ngspice's transient fallback. With the states of its 16
-       bitcells and its output latch set by .ic, the fallback stayed, and the
-       nominal offset moved between -6.0 and +4.0 mV.
+       through ngspice's transient fallback, which leaves its output latch in
+       either state. The latch's state loads the two amplifier outputs
+       unequally. Started by .ic with the latch output low, the nominal
+       offset is -6.0 mV, and with it high +4.0 mV, so the held data shifts
+       the amplifier by about 10 mV. Setting the 16 bitcells by .ic did not
+       remove the fallback.
      - medium
-     - Not found yet. The offset sigma (6.63 mV) is met but depends on how
-       the bench starts, and the bench must be made to start from one
-       defined state before the 6 mV budget is judged.
+     - Not fixed yet. The offset sigma (6.63 mV) is met, but each sample
+       may start the latch in either state. The bench must start from a
+       defined latch state, both states must be judged, and the amplifier
+       outputs need a load that does not follow the held data before the
+       6 mV budget is judged.
      - sense_offset bench (sign-off note on the operating point)
    * - At the default tolerance the whole sign-off needed about 280 CPU
        minutes, against 200 for CI.
