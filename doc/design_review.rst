@@ -270,8 +270,9 @@ kick budgets stay open.
      - The retention sleep is 14 cycles with a 0.2 us current window, the
        column and macro decks use device bypass and change their inputs with
        the falling clock edge, every deck saves only what its scripts read,
-       and sign-off runs eight jobs at once, of which at most five are
-       macro-size runs.
+       and sign-off runs one job a core, at most eight, of which at most five
+       are macro-size runs. The CI budget is still missed (see the design
+       failures below).
      - CPU and memory table in README, from the sign-off run
 
 2. Design failures found in simulation
@@ -345,6 +346,6 @@ Each has a design note with its cause and fix.
        minutes, against 200 for CI.
      - high
      - Shorter retention sleep, bypass in the column and macro decks, inputs
-       with the falling clock edge, saved vectors only. The sign-off takes
-       188 CPU minutes and still about 30 minutes on 8 cores.
+       with the falling clock edge, saved vectors only. The whole of CI
+       still took 222 CPU minutes and 35 minutes on 8 cores, which is open.
      - CPU and memory table in README; design note on the sign-off CPU budget
