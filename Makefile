@@ -7,9 +7,8 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 # A whole-macro run holds about 3.4 GB. Sign-off starts the five macro runs
 # first and the three retention runs only after the column samples, so eight
-# jobs never hold more than five macro-size runs at once. A machine with fewer
-# cores runs one job a core, which holds less memory and takes no longer.
-JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
+# jobs never hold more than five macro-size runs at once.
+JOBS    ?= 8
 
 .PHONY: all netlists macro test check signoff blocks convergence clean
 

@@ -270,8 +270,8 @@ kick budgets stay open.
      - The retention sleep is 14 cycles with a 0.2 us current window, the
        column and macro decks use device bypass and change their inputs with
        the falling clock edge, every deck saves only what its scripts read,
-       and sign-off runs one job a core, at most eight, of which at most five
-       are macro-size runs. The CI budget is still missed (see the design
+       and sign-off runs eight jobs at once, of which at most five are
+       macro-size runs. The CI budget is still missed (see the design
        failures below).
      - CPU and memory table in README, from the sign-off run
 

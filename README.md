@@ -105,7 +105,7 @@ Each run is one ngspice process on one thread. The CPU time of each run and its 
 | retention | 3 | 427 to 473 | 1,330 | 3.44 GB |
 | sense_offset | 30 | about 14 (one `signoff sim` run at tt) | about 420 | 0.18 GB |
 
-The whole of `.ci/run` in a clean clone of commit 8c9bc9d (the same benches and circuits), with eight jobs and nothing beside it, took 34.8 minutes and 13,315 CPU-s (222 CPU minutes), and gave the same figures as the run above. Both are over the CI budget of 30 minutes on 8 cores and 200 CPU minutes. Eight runs side by side each take 15 to 30 % more CPU than six (a column run 112 to 169 s, a macro run 580 to 679 s, a retention run 495 to 547 s of wall time there), and the three retention runs start only after the 55 column runs and set the end of the run. On a machine with 2 cores, where `make signoff` runs two jobs, the sign-off is estimated at about 190 CPU minutes (the six-job run above took 188), or about 95 minutes, which is close to CI's 120-minute limit. The five macro runs and the three retention runs hold 3.44 GB each, and of eight jobs at most five are macro-size at once.
+The whole of `.ci/run` in a clean clone of commit 8c9bc9d (the same benches and circuits), with eight jobs and nothing beside it, took 34.8 minutes and 13,315 CPU-s (222 CPU minutes), and gave the same figures as the run above. Both are over the CI budget of 30 minutes on 8 cores and 200 CPU minutes. Eight runs side by side each take 15 to 30 % more CPU than six (a column run 112 to 169 s, a macro run 580 to 679 s, a retention run 495 to 547 s of wall time there), and the three retention runs start only after the 55 column runs and set the end of the run. On a machine with 2 cores the sign-off is estimated at about 190 CPU minutes (the six-job run above took 188), or about 95 minutes, which is close to CI's 120-minute limit. The five macro runs and the three retention runs hold 3.44 GB each, and of eight jobs at most five are macro-size at once.
 
 ### 2.5 Block testbenches
 
@@ -145,7 +145,7 @@ Two commands do all set-up on a fresh machine.
 | `make macro` | builds the sequencer netlist and runs the main job, the whole-macro bench at tt |
 | `bash .ci/run` | installs what the tests use, builds, runs pytest and then `signoff run signoff/wakesram.toml` whole |
 
-A whole-macro run holds about 3.4 GB, and `make signoff` passes one job a core, at most eight, to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.3). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner).
+A whole-macro run holds about 3.4 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.3). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner).
 
 ## 4. Operating conditions
 
