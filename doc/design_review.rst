@@ -329,18 +329,17 @@ Each has a design note with its cause and fix.
      - sense_offset and retention benches; convergence target; design note
        on device bypass
    * - The sense_offset bench reaches some of its operating points only
-       through ngspice's transient fallback, which leaves its output latch in
-       either state. The latch's state loads the two amplifier outputs
-       unequally. Started by .ic with the latch output low, the nominal
-       offset is -6.0 mV, and with it high +4.0 mV, so the held data shifts
-       the amplifier by about 10 mV. Setting the 16 bitcells by .ic did not
-       remove the fallback.
+       through ngspice's transient fallback, which leaves its output latch
+       and its 16 bitcells in whatever state it reaches. Nominal runs at tt
+       with those states set by .ic gave offsets from -6.0 to +4.0 mV (+4.0
+       with the latch output high, -1.5 with it low, -6.0 with it low and
+       every cell holding its read stack off), and none of them removed the
+       fallback.
      - medium
      - Not fixed yet. The offset sigma (6.63 mV) is met, but each sample
-       may start the latch in either state. The bench must start from a
-       defined latch state, both states must be judged, and the amplifier
-       outputs need a load that does not follow the held data before the
-       6 mV budget is judged.
+       may start from another state. The bench must start from one defined
+       state, and the effect of the held output data on the amplifier must
+       be measured, before the 6 mV budget is judged.
      - sense_offset bench (sign-off note on the operating point)
    * - At the default tolerance the whole sign-off needed about 280 CPU
        minutes, against 200 for CI.
