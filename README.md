@@ -91,7 +91,7 @@ The sense_offset bench gave a sigma of 6.63 mV and a mean of -4.24 mV from 30 sa
 | Discharging margin, mV | 1539.4 | 1556.0 | -1.07 % | yes |
 | Differential kick, mV | 53.3 | 75.3 | -29.2 % | no |
 
-The kick is a small difference of two swings on floating nodes and is the figure that the default tolerance moves most. The held margin misses the 2 % bound by a hair. Both are plan figures, not rows of the specification, but the target fails until they agree.
+The kick is a small difference of two swings on floating nodes and is the figure that the default tolerance moves most. The held margin misses the 2 % bound by a hair. Both are plan figures, not rows of the specification, but the target fails until they agree. Two more column runs at tt on the same deck, made with ngspice directly under sign-off's start-up file and without bypass, show which setting matters. With reltol=1e-4 and the default step the kick was 75.5 mV and the held margin 248.3 mV, in 398 CPU-s, and with a 50 ps largest step at the default tolerance they were 75.4 and 248.3 mV, in 447 CPU-s. Either setting alone brings every column figure within 0.3 % of the reference, at about 3.5 times the CPU of a sign-off column run.
 
 ### 2.4 CPU time and memory
 
