@@ -340,7 +340,8 @@ Each has a design note with its cause and fix.
        may start from another state. The bench must start from one defined
        state, and the effect of the held output data on the amplifier must
        be measured, before the 6 mV budget is judged.
-     - sense_offset bench (sign-off note on the operating point)
+     - sense_offset bench (sign-off note on the operating point); design
+       note on the offset testbench start-up
    * - At the default tolerance the whole sign-off needed about 280 CPU
        minutes, against 200 for CI.
      - high
