@@ -81,7 +81,7 @@ The sense_offset bench gave a sigma of 6.63 mV and a mean of -4.24 mV from 30 sa
 
 ### 2.3 Convergence
 
-`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. The column figures of that run on commit 466dc33 are listed below. The macro's reference run was stopped after 34 CPU minutes, to free its memory for the CI run, and has not been made. At the column's pace it needs about two hours on one core. The macro's bypass is backed so far only by two `signoff sim` runs of the macro at tt, with and without bypass at the default tolerance (inputs then changing 5 ns after the edge), which differed by no more than 11 ps or 0.1 % in any figure.
+`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. The column figures of that run on commit 466dc33 are listed below. The macro's reference run, which needs about two hours on one core, has not been completed. In its place the macro deck of the same commit was run once at tt with reltol=1e-4, the default step and no bypass (ngspice directly under sign-off's start-up file, 1,553 CPU-s), which on the column agreed with the reference within 0.3 %. Its figures are listed after the column's.
 
 | Figure (column, tt) | Sign-off | Reference | Difference | Agrees |
 |---|---|---|---|---|
@@ -91,7 +91,15 @@ The sense_offset bench gave a sigma of 6.63 mV and a mean of -4.24 mV from 30 sa
 | Discharging margin, mV | 1539.4 | 1556.0 | -1.07 % | yes |
 | Differential kick, mV | 53.3 | 75.3 | -29.2 % | no |
 
-The kick is a small difference of two swings on floating nodes and is the figure that the default tolerance moves most. The held margin misses the 2 % bound by a hair. Both are plan figures, not rows of the specification, but the target fails until they agree. Two more column runs at tt on the same deck, made with ngspice directly under sign-off's start-up file and without bypass, show which setting matters. With reltol=1e-4 and the default step the kick was 75.5 mV and the held margin 248.3 mV, in 398 CPU-s, and with a 50 ps largest step at the default tolerance they were 75.4 and 248.3 mV, in 447 CPU-s. Either setting alone brings every column figure within 0.3 % of the reference, at about 3.5 times the CPU of a sign-off column run.
+| Figure (macro, tt) | Sign-off | reltol=1e-4 | Difference | Agrees |
+|---|---|---|---|---|
+| Bit errors | 0 | 0 | 0 | yes |
+| Access time, ns | 3.903 | 3.936 | -32 ps | no |
+| Read energy, pJ | 7.724 | 7.690 | +0.44 % | yes |
+| SAE delay, ns | 2.788 | 2.780 | +8 ps | yes |
+| WLEN margin, ns | 0.413 | 0.368 | +44 ps | no |
+
+The kick is a small difference of two swings on floating nodes and is the figure that the default tolerance moves most. The held margin misses the 2 % bound by a hair. At the sign-off settings the macro's access time comes out 32 ps early and its WLEN margin 44 ps wide, which matters little against 6 ns and the plan's 0.2 ns, but is outside the 20 ps that the convergence target allows. The kick, the held margin and these two times are the figures to bring into agreement. Two more column runs at tt on the same deck, made with ngspice directly under sign-off's start-up file and without bypass, show which setting matters. With reltol=1e-4 and the default step the kick was 75.5 mV and the held margin 248.3 mV, in 398 CPU-s, and with a 50 ps largest step at the default tolerance they were 75.4 and 248.3 mV, in 447 CPU-s. Either setting alone brings every column figure within 0.3 % of the reference, at about 3.5 times the CPU of a sign-off column run.
 
 ### 2.4 CPU time and memory
 
