@@ -329,17 +329,17 @@ Each has a design note with its cause and fix.
      - sense_offset and retention benches; convergence target; design note
        on device bypass
    * - The sense_offset bench reaches some of its operating points only
-       through ngspice's transient fallback, which leaves its output latch
-       and its 16 bitcells in whatever state it reaches. Nominal runs at tt
-       with those states set by .ic gave offsets from -6.0 to +4.0 mV (+4.0
-       with the latch output high, -1.5 with it low, -6.0 with it low and
-       every cell holding its read stack off), and none of them removed the
-       fallback.
+       through ngspice's transient fallback, because the amplifier's common
+       source and tail float while the tail switch is off. With those nodes
+       named by .ic, the fallback is gone, and the output latch's state alone
+       moves the nominal offset from +4.1 mV (output low) to -5.9 mV (output
+       high). The nand2 latch loads the two amplifier outputs unequally, so
+       the previous read's data biases the next decision by about 10 mV.
      - medium
-     - Not fixed yet. The offset sigma (6.63 mV) is met, but each sample
-       may start from another state. The bench must start from one defined
-       state, and the effect of the held output data on the amplifier must
-       be measured, before the 6 mV budget is judged.
+     - Not fixed yet. The offset sigma (6.63 mV) is met, but its samples mix
+       start-up states. The bench must name its floating nodes and judge both
+       latch states, and the amplifier outputs need a load that does not
+       follow the held data, before the 6 mV budget is judged.
      - sense_offset bench (sign-off note on the operating point); design
        note on the offset testbench start-up
    * - At the default tolerance the whole sign-off needed about 280 CPU

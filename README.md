@@ -43,7 +43,7 @@ The rows of the specification, as judged by `signoff run signoff/wakesram.toml -
 | model_error_rate (stretch) | < 1e-9 | no bench | | not measured, model not built |
 | sequencer rows (5) | | no bench | | pending, not built |
 
-The planted fault (tests/faults/read_buffer_gate.patch) was caught by bitline_difference in the same run. The run also noted that the sense_offset bench reached some of its operating points only through ngspice's transient fallback. The fallback leaves the bench's output latch and its 16 bitcells in whatever state it reaches. Nominal `signoff sim` runs at tt with those states set by .ic gave offsets from -6.0 to +4.0 mV (+4.0 mV with the latch output high, -1.5 mV with it low, and -6.0 mV with it low and every cell holding its read stack off), so the offset figure depends on how the bench starts. The case is entered in the design review table.
+The planted fault (tests/faults/read_buffer_gate.patch) was caught by bitline_difference in the same run. The run also noted that the sense_offset bench reached some of its operating points only through ngspice's transient fallback. The cause is the amplifier's common source and tail, which float while the tail switch is off. Nominal `signoff sim` runs at tt with those nodes set by .ic needed no fallback, and gave +4.1 mV with the output latch's output low and -5.9 mV with it high. The held data therefore shifts the amplifier by about 10 mV, and the 30 samples of the row mix both start-up states. The case is entered in the design review table.
 
 ### 2.2 Bench figures by corner
 
