@@ -346,6 +346,7 @@ Each has a design note with its cause and fix.
        minutes, against 200 for CI.
      - high
      - Shorter retention sleep, bypass in the column and macro decks, inputs
-       with the falling clock edge, saved vectors only. The whole of CI
-       still took 222 CPU minutes and 35 minutes on 8 cores, which is open.
+       with the falling clock edge, saved vectors only. Two clean-clone CI
+       runs took 222 and 191 CPU minutes and 35 and 30 minutes on 8 cores,
+       so the budget is met only at its edge, which stays open.
      - CPU and memory table in README; design note on the sign-off CPU budget

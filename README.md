@@ -113,7 +113,7 @@ Each run is one ngspice process on one thread. The CPU time of each run and its 
 | retention | 3 | 427 to 473 | 1,330 | 3.44 GB |
 | sense_offset | 30 | about 14 (one `signoff sim` run at tt) | about 420 | 0.18 GB |
 
-The whole of `.ci/run` in a clean clone of commit 8c9bc9d (the same benches and circuits), with eight jobs and nothing beside it, took 34.8 minutes and 13,315 CPU-s (222 CPU minutes), and gave the same figures as the run above. Both are over the CI budget of 30 minutes on 8 cores and 200 CPU minutes. Eight runs side by side each take 15 to 30 % more CPU than six (a column run 112 to 169 s, a macro run 580 to 679 s, a retention run 495 to 547 s of wall time there), and the three retention runs start only after the 55 column runs and set the end of the run. On a machine with 2 cores the sign-off is estimated at about 190 CPU minutes (the six-job run above took 188), or about 95 minutes, which is close to CI's 120-minute limit. The five macro runs and the three retention runs hold 3.44 GB each, and of eight jobs at most five are macro-size at once.
+The whole of `.ci/run` was run twice in a clean clone with eight jobs and nothing beside it, and gave the same figures as the run above both times. On commit 8c9bc9d it took 34.8 minutes and 13,315 CPU-s (222 CPU minutes), over the CI budget of 30 minutes on 8 cores and 200 CPU minutes. On commit fc3efe9, whose benches and circuits are the same, it took 29.8 minutes and 11,478 CPU-s (191 CPU minutes), just inside it. The sign-off therefore sits at the edge of the budget, and the spread between runs of the same work is wider than the margin. Eight runs side by side each take 15 to 30 % more CPU than six (a column run 112 to 169 s, a macro run 580 to 679 s, a retention run 495 to 547 s of wall time there), and the three retention runs start only after the 55 column runs and set the end of the run. On a machine with 2 cores the sign-off is estimated at about 190 CPU minutes (the six-job run above took 188), or about 95 minutes, which is close to CI's 120-minute limit. The five macro runs and the three retention runs hold 3.44 GB each, and of eight jobs at most five are macro-size at once.
 
 ### 2.5 Block testbenches
 
