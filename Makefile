@@ -49,7 +49,7 @@ check: test signoff
 # ------------------------------------------------------------------------------
 
 # The column and macro benches at tt with the sign-off options, then with
-# reltol=1e-4 and a 50 ps largest step. Every figure must agree.
+# reltol=1e-4, a 50 ps largest step and no bypass. Every figure must agree.
 convergence: all
 	$(PYTHON) scripts/convergence.py --corner tt column macro
 

@@ -98,7 +98,7 @@ def read_figures(texts, names):
     return found
 
 
-def run_figures(folder, bench, names):
+def run_figures(folder, names):
     texts = []
     for log in ("run.log", "post.log"):
         path = os.path.join(folder, log)
@@ -162,12 +162,12 @@ def main(argv=None):
         simulate(args.config, args.benches, args.corner, f"{args.folder}/signoff")
         simulate(reference, args.benches, args.corner, f"{args.folder}/reference")
         failed = 0
-        print(f"| Bench | Figure | Sign-off | Reference | Difference | Agrees |")
-        print(f"|---|---|---|---|---|---|")
+        print("| Bench | Figure | Sign-off | Reference | Difference | Agrees |")
+        print("|---|---|---|---|---|---|")
         for bench in args.benches:
             names = list(FIGURES[bench])
             runs = [os.path.join(ROOT, args.folder, side, "spec", bench, args.corner) for side in ("signoff", "reference")]
-            for name, value, tight, difference, ok in compare(bench, *(run_figures(run, bench, names) for run in runs)):
+            for name, value, tight, difference, ok in compare(bench, *(run_figures(run, names) for run in runs)):
                 failed += not ok
                 print(f"| {bench} | {name} | {value:.6g} | {tight:.6g} | {difference} | {'yes' if ok else 'no'} |")
     except ConvergenceError as error:

@@ -77,7 +77,7 @@ def test_garbled_figure_fails():
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(convergence.ConvergenceError, match="no log"):
-        convergence.run_figures(str(tmp_path), "column", ["errors"])
+        convergence.run_figures(str(tmp_path), ["errors"])
 
 
 # ------------------------------------------------------------------------------
