@@ -10,7 +10,7 @@ CORNER  ?= tt
 # jobs never hold more than five macro-size runs at once.
 JOBS    ?= 8
 
-.PHONY: all netlists macro test check signoff blocks convergence clean
+.PHONY: all netlists layout macro test check signoff blocks crossings convergence clean
 
 all: build/spice/wake_seq.spice build/netlists/spice/wakesram.spice
 
@@ -30,17 +30,33 @@ netlists:
 	$(PYTHON) scripts/write_netlists.py
 
 # ------------------------------------------------------------------------------
+# Column layout
+# ------------------------------------------------------------------------------
+
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column.gds
+
+# Magic exits 0 after a Tcl error, so the recipe checks for its output.
+build/layout/column.gds: layout/column.tcl
+	rm -f $@ build/layout/column.mag
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl < /dev/null > build/layout.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout.log; echo "layout: build/layout/column.gds was not written" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
-macro: all
+macro: all layout
 	$(SIGNOFF) sim signoff/wakesram.toml macro --corner $(CORNER)
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	$(SIGNOFF) run signoff/wakesram.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/column.toml -j 2
 
 check: test signoff
 
@@ -59,7 +75,8 @@ convergence: all
 
 BLOCK_BENCHES = array:array_read array:array_leak array:array_write array:array_precharge \
                 array:array_wordline sense:sense_decision sense:sense_refcap sense:sense_bias \
-                sense:sense_delay top:top_control top:top_output seq:seq_wake seq:seq_header
+                sense:sense_delay top:top_control top:top_output seq:seq_wake seq:seq_header \
+                seq:seq_ramp seq:seq_reset ramp:ramp_sizing
 
 # Every testbench runs even when one misses a block budget; the target fails
 # at the end if any did.
@@ -68,6 +85,18 @@ blocks: all
 	    config=$${item%%:*}; bench=$${item#*:}; \
 	    $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $(CORNER) --out build/blocks/$$bench || status=1; \
 	done; exit $$status
+
+# Every block testbench once at each crossing of process, supply, temperature
+# and passives that the sign-off corners leave out.
+CROSSINGS = ss_cold_hv ss_hot ff_hot_lv ff_cold ss_rc_low ff_rc_high
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for item in $(BLOCK_BENCHES); do echo $$corner $$item; done; done | \
+	    xargs -P 4 -L 1 sh -c 'config=$${1%%:*}; bench=$${1#*:}; \
+	        $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $$0 --samples 0 \
+	            --out build/crossings/$$0/$$bench > build/crossings/$$0.$$bench.log 2>&1 \
+	        || { echo "crossings: $$bench at $$0 failed" >&2; exit 1; }'
 
 clean:
 	rm -rf build

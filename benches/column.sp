@@ -68,7 +68,7 @@ xbbe   high_s 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
 * ==============================================================================
 * the timing part of the control and the one data register this column uses
 xctl ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
-+ ready sleep peri_rst low vddp 0 control_timing
++ ready sleep peri_rst low vddp vdd 0 control_timing
 xd0  clkb d0 wr_d 0 0 vddp vddp wd0 sky130_fd_sc_hd__edfxtp_1
 xrow rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -83,8 +83,6 @@ cw_sae  sae 0 40f
 * ==============================================================================
 * Column under test
 * ==============================================================================
-.include spice/column.spice
-
 xcol q qb
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -152,22 +150,24 @@ xload14 h14 l14 vref vref sae vcas vddp 0 sense_amp
 * ==============================================================================
 * Stored pattern
 * ==============================================================================
-.ic v(xcol.xcell0.q)={vdda} v(xcol.xcell0.qb)=0
-.ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdda}
-.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdda}
-.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdda}
-.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdda}
-.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdda}
-.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdda}
-.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdda}
-.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdda}
-.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdda}
-.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdda}
-.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdda}
-.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdda}
-.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdda}
-.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdda}
-.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdda}
+* The column is simulated from its flat extraction, so the cell nodes are
+* named xcellN_q.
+.ic v(xcol.xcell0_q)={vdda} v(xcol.xcell0_qb)=0
+.ic v(xcol.xcell1_q)=0 v(xcol.xcell1_qb)={vdda}
+.ic v(xcol.xcell2_q)=0 v(xcol.xcell2_qb)={vdda}
+.ic v(xcol.xcell3_q)=0 v(xcol.xcell3_qb)={vdda}
+.ic v(xcol.xcell4_q)=0 v(xcol.xcell4_qb)={vdda}
+.ic v(xcol.xcell5_q)=0 v(xcol.xcell5_qb)={vdda}
+.ic v(xcol.xcell6_q)=0 v(xcol.xcell6_qb)={vdda}
+.ic v(xcol.xcell7_q)=0 v(xcol.xcell7_qb)={vdda}
+.ic v(xcol.xcell8_q)=0 v(xcol.xcell8_qb)={vdda}
+.ic v(xcol.xcell9_q)=0 v(xcol.xcell9_qb)={vdda}
+.ic v(xcol.xcell10_q)=0 v(xcol.xcell10_qb)={vdda}
+.ic v(xcol.xcell11_q)=0 v(xcol.xcell11_qb)={vdda}
+.ic v(xcol.xcell12_q)=0 v(xcol.xcell12_qb)={vdda}
+.ic v(xcol.xcell13_q)=0 v(xcol.xcell13_qb)={vdda}
+.ic v(xcol.xcell14_q)=0 v(xcol.xcell14_qb)={vdda}
+.ic v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)={vdda}
 
 * ==============================================================================
 * Measurements

@@ -5,7 +5,8 @@
 * ==============================================================================
 .param tck = 20n
 .param tedge = 10n
-.param tin = {tedge + tck/2}
+.param thold = 0.5n
+.param tin = {tedge + thold}
 
 .include benches/macro_fixture.inc
 
@@ -13,8 +14,8 @@
 * Stimulus through kit buffers on the bench supply
 * ==============================================================================
 * Accesses start at edge 2 (50 ns): 16 writes, 16 reads, 16 inverse writes,
-* 16 reads. Inputs change with the falling clock edge, which already sets the
-* time step, so the stimulus adds few time points of its own.
+* 16 reads. Every input changes at the datasheet's hold time after the rising
+* edge, so each corner also checks that hold.
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 0

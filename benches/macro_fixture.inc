@@ -22,7 +22,6 @@ vibias ib_src ibias 0
 * Macro
 * ==============================================================================
 .include spice/wakesram.spice
-.include spice/column.spice
 
 xdut clk reset_n sleep ready en we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

@@ -71,34 +71,71 @@ xsae   sae_in 0 0 bench bench sae sky130_fd_sc_hd__buf_4
 * Amplifier and its output latch
 * ==============================================================================
 xamp   hi_n lo_n rbl refn sae vcas vddp 0 sense_amp
-xlat_s hi_n qn 0 0 vddp vddp q  sky130_fd_sc_hd__nand2_1
-xlat_r lo_n q  0 0 vddp vddp qn sky130_fd_sc_hd__nand2_1
+xlat   q qb hi_n lo_n vddp 0 dout_latch
 
 * ==============================================================================
-* Bisection on the RBL precharge level
+* Start-up state
 * ==============================================================================
+* The common source and the tail float while the tail switch is off, and the
+* operating point fails on them without a start. The latch holds the previous
+* read (latch_state 0 after a discharging read) and every cell holds its read
+* stack on, as the 15 leaking cells of a held read.
+.param latch_state = 0
+.ic v(xamp.source)=0.9 v(xamp.tail)=0.3
+.ic v(q)={latch_state * vddp_level} v(qb)={(1 - latch_state) * vddp_level}
+.ic v(xcell0.q)=0  v(xcell0.qb)={vdda}  v(xcell1.q)=0  v(xcell1.qb)={vdda}
+.ic v(xcell2.q)=0  v(xcell2.qb)={vdda}  v(xcell3.q)=0  v(xcell3.qb)={vdda}
+.ic v(xcell4.q)=0  v(xcell4.qb)={vdda}  v(xcell5.q)=0  v(xcell5.qb)={vdda}
+.ic v(xcell6.q)=0  v(xcell6.qb)={vdda}  v(xcell7.q)=0  v(xcell7.qb)={vdda}
+.ic v(xcell8.q)=0  v(xcell8.qb)={vdda}  v(xcell9.q)=0  v(xcell9.qb)={vdda}
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdda} v(xcell11.q)=0 v(xcell11.qb)={vdda}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdda} v(xcell13.q)=0 v(xcell13.qb)={vdda}
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdda} v(xcell15.q)=0 v(xcell15.qb)={vdda}
+.ic v(xref.rn)=0
+
+* ==============================================================================
+* Bisection on the RBL precharge level, once for each latch state
+* ==============================================================================
+* The held read has the smaller margin, so offset_mv is the offset met with the
+* latch still holding a discharging read (state 0). The search in state 1
+* starts from that result and spans +-8 mV, so a larger latch shift pins it
+* at the edge of its window.
 .save v(hi_n) v(lo_n)
 
 .control
 let low  = -0.04
 let high = 0.04
-let trial = 0
-while trial < 9
-  let middle = (low + high) / 2
-  alter vdiff dc = $&middle
-  tran 0.05n 4.5n
-  let last = length(v(hi_n)) - 1
-  let hi_end = v(hi_n)[last]
-  let lo_end = v(lo_n)[last]
-  if hi_end < lo_end
-    let high = middle
-  else
-    let low = middle
+let steps = 9
+let state = 0
+while state < 2
+  alterparam latch_state = $&state
+  reset
+  let trial = 0
+  while trial < steps
+    let middle = (low + high) / 2
+    alter vdiff dc = $&middle
+    tran 0.05n 4.5n
+    let last = length(v(hi_n)) - 1
+    if v(hi_n)[last] < v(lo_n)[last]
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy
+    let trial = trial + 1
   end
-  destroy
-  let trial = trial + 1
+  if state = 0
+    let offset_q0_mv = (low + high) / 2 * 1000
+    let low  = (low + high) / 2 - 0.008
+    let high = low + 0.016
+    let steps = 7
+  else
+    let offset_q1_mv = (low + high) / 2 * 1000
+  end
+  let state = state + 1
 end
-let offset_mv = (low + high) / 2 * 1000
-print offset_mv
+let offset_mv = offset_q0_mv
+let latch_shift_mv = offset_q1_mv - offset_q0_mv
+print offset_mv offset_q0_mv offset_q1_mv latch_shift_mv
 .endc
 .end

@@ -238,11 +238,11 @@ first transistor build. They are listed in the following table.
        the retention run is recorded with the results.
      - retention bench
 
-The review of the first transistor build found the cases below among others.
-The ones listed here are those that the simulation settings and the benches
-answer. Its cases on the guard during the wake ramp, the reset release and the
-sequencer recovery wait for the guard to be built, and the offset and VCAS
-kick budgets stay open.
+The review of the first transistor build, and a second review of the changed
+plan, found the cases below. Items 28 and 29 are answered by the simulation
+settings and the benches, items 30 to 32 by the guard in the always-on domain,
+items 33 and 34 by the amplifier and the offset testbench, and items 35 to 38
+by the second review of the guard.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +274,103 @@ kick budgets stay open.
        macro-size runs. The CI budget is still missed (see the design
        failures below).
      - CPU and memory table in README, from the sign-off run
+
+   * - 30
+     - At the cold wake at ss and 0 C, VDDP rose from 0.44 to 1.44 V in
+       0.6 ns with ISO and PERI_RST high. The reset inverter, the rd and wr
+       flops and the enable gates sat on VDDP, so RWLEN and WWLEN reached
+       0.82 V (0.76 V at ff and 85 C), and only the 0.42 um wordline clamps
+       held the lines (17 to 22 mV).
+     - medium
+     - 4 um NMOS pull-downs on RWLEN and WWLEN gated by ISO, the RD and WR
+       reset inverter on VDD, and 1 um clamps on every wordline. RWLEN peaks
+       at 10 mV (ss) and 18 mV (ff) in the cold wake, the highest wordline at
+       6.7 mV (ss) and 9.2 mV (ff), against 50 mV.
+     - seq_ramp block testbench, cold and warm, ss 0 C and ff 85 C;
+       ramp_sizing block testbench; retention bench
+   * - 31
+     - HDR_N fell at a rising CLK edge, so VDDP ramped while CLK was high and
+       the VDDP clock rose with it. In a warm wake at ss the replica flops
+       took that edge and WLEN stayed high with ISO high, and the 16
+       write-data registers powered up as 1.
+     - medium
+     - The clock buffer's first stage is an always-on nand2_4 gated by ISO
+       that drives a clkinv_8 on VDDP, so the periphery clock stays low while
+       ISO is high. The replica flops are reset by PERI_RST. In the ramp the
+       periphery clock peaks at 2.2 % (ss) and 2.4 % (ff) of VDDP, and no
+       flop is clocked (48 on the first build).
+     - seq_ramp block testbench (clkb_peak_pct, flops clocked); retention
+       bench
+   * - 32
+     - At ss, RESET_N released 300 ps after a CLK edge left the sequencer
+       two-hot (HDR_N and BOOST together), and the opposite split left all
+       four state flops at 0, a lock-up that only another reset cleared.
+     - low
+     - RESET_N is released through two flops on the gated clock, and a state
+       that is not one-hot returns to ISOLATED at the next edge. In 21
+       releases from -992 to +1008 ps around an edge at ss every state is
+       one-hot.
+     - seq_reset block testbench at ss; Icarus sequencer testbench forces all
+       12 states that are not one-hot
+   * - 33
+     - The offset sigma was 6.63 mV at tt from 30 samples (mean -4.2 mV)
+       against a 6 mV budget. With its floating nodes set by .ic the
+       testbench showed that the nand2 output latch loaded the two amplifier
+       outputs unequally, so the stored data moved the offset by 8 to 16 mV
+       and the samples mixed both states.
+     - medium
+     - Each amplifier output drives one inv_1 ahead of a nor2 latch, so both
+       outputs see the same load whatever the latch holds. The latch state
+       now moves the offset by one search step (0.06 mV). Sigma is 4.76,
+       4.61 and 5.13 mV at tt, ss and ff from 30 samples each, with no change
+       to the input pair.
+     - sense_offset bench (offset_q0_mv, offset_q1_mv, latch_shift_mv); design
+       notes on the offset latch and testbench start-up
+   * - 34
+     - When 16 amplifiers fire, VCAS is kicked by 75 to 103 mV against a
+       30 mV budget, and the decision with 16 amplifiers firing takes 0.94 ns
+       at ss.
+     - low
+     - Not met after three recorded attempts (more decoupling broke the wake
+       settling budget, a smaller cascode slowed the decision, and a charge
+       cancellation that met the budget made three column samples misread
+       inside one coarse time step). The VCAS error at the next SAE is below
+       5 mV, and the access time keeps its margin.
+     - sense_bias block testbench; design note on the VCAS kick
+   * - 35
+     - A reset synchroniser on the free-running clock would cost about 2.5 uA
+       in sleep at ff, and on the gated clock it could delay a wake released
+       with SLEEP high past 80 ns.
+     - high
+     - The synchroniser runs on the gated clock, which is held open until the
+       release has passed two gated edges. Sleep current at ff is 0.84 uA,
+       wake 59.9 ns at ss and 0 C.
+     - Icarus sequencer testbench (release with SLEEP high); retention bench,
+       which releases RESET_N with SLEEP high at its start
+   * - 36
+     - One-hot recovery to ASLEEP could turn the header and bias off under an
+       access captured at the same edge.
+     - medium
+     - A state that is not one-hot drops READY, which is decoded from the
+       state, and returns to ISOLATED with the header and bias on.
+     - Icarus sequencer testbench, with mutant designs that must fail it
+   * - 37
+     - An always-on ISO gate ahead of clkbuf_8 would raise the input hold
+       time to 0.55 to 0.70 ns at ss, and no bench moved an input near the
+       edge.
+     - medium
+     - The ISO gate replaces the clock buffer's first stage, so no stage is
+       added. CLK to the periphery clock is 183 ps at ss and 103 ps at ff.
+       The datasheet states a hold time of 0.5 ns, and the macro bench
+       changes every input 0.5 ns after the CLK edge at every corner.
+     - macro bench at all five corners; top_control block testbench
+   * - 38
+     - The discharging side against REFN had no budget.
+     - medium
+     - Both margins against REFN are printed in every column sample. On the
+       extracted column at tt the held margin is 223 mV and the discharging
+       margin 1486 mV.
+     - column bench, held_margin_mv and fall_margin_mv in every sample
 
 2. Design failures found in simulation
 ======================================

@@ -313,16 +313,22 @@ def wake_ns(signals, vdd, reads):
 
 
 def vcas_settle_ns(signals, vdd, tolerance=0.010):
-    """Worst time from BIAS_EN rising to VCAS staying within tolerance of its value at the next SAE."""
+    """Worst time from BIAS_EN rising to VCAS staying within tolerance of its value at the next SAE.
+
+    The settled value is the last saved point before SAE leaves 10 % of the
+    supply, because the amplifiers pull VCAS down as SAE rises and a value
+    interpolated across that step would sit inside the kick."""
     time, enable, vcas, sae = need(signals, "time", "xdut.bias_en", "xdut.vcas", "xdut.sae")
-    sae_rises = crossings(time, sae, vdd / 2, +1)
+    sae_starts = crossings(time, sae, 0.1 * vdd, +1)
     found = []
     for start in crossings(time, enable, vdd / 2, +1):
-        fire = first_after(sae_rises, start)
+        fire = first_after(sae_starts, start)
         if fire is None:
             raise ReadbackError(f"no sense enable after bias enable at {start * 1e9:.2f} ns")
-        final = float(np.interp(fire - 0.1e-9, time, vcas))
-        window = (time >= start) & (time < fire - 0.1e-9)
+        window = (time >= start) & (time < fire)
+        if not np.any(window):
+            raise ReadbackError(f"no saved point between bias enable and sense enable at {start * 1e9:.2f} ns")
+        final = vcas[window][-1]
         outside = time[window][np.abs(vcas[window] - final) > tolerance]
         found.append((outside[-1] if outside.size else start) - start)
     if not found:

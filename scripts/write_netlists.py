@@ -49,15 +49,8 @@ xwrite   wbl  wblb  wdata vddp vss              write_driver
 xsense   hi_n lo_n  rbl refn sae vcas vddp vss  sense_amp
 xlatch   q    qb    hi_n lo_n vddp vss          dout_latch
 
-* estimated wire
-* Bitlines run 16 cell pitches of about 1.4 um on metal 1 beside their
-* neighbours. REFN is routed as a twin of RBL and gets the same estimate.
-cw_rbl   rbl  vss 6f
-cw_refn  refn vss 6f
-cw_wbl   wbl  vss 8f
-cw_wblb  wblb vss 8f
-cw_hi    hi_n vss 1f
-cw_lo    lo_n vss 1f
+* Wire capacitance comes from the extracted layout (layout/column.tcl), so
+* the column holds no estimated wire loads.
 
 * matched gate capacitance on both amplifier inputs
 * About 25 fF each, so the common-mode kick of the input pair (its gates are
@@ -65,11 +58,7 @@ cw_lo    lo_n vss 1f
 * error when the two inputs see slightly different loads.
 xcap_rbl  vss rbl  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcap_refn vss refn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* one column pitch of every wordline
 """)
-    for name in wordlines:
-        text.append(f"cw_{name:<5s} {name:<5s} vss 0.4f\n")
     text.append(".ends\n")
     return "".join(text)
 
@@ -104,7 +93,7 @@ xhdr     vddp hdr_n vdd vss header
 """)
     control_ports = (bus("ra", 4) + " " + bus("wd", BITS)
                      + " rwlen wwlen pre_n clkb rd clk en we " + bus("a", 4) + " " + bus("d", BITS)
-                     + " ready sleep peri_rst iso vddp vss control").split()
+                     + " ready sleep peri_rst iso vddp vdd vss control").split()
     text.append("xctl\n" + continued(control_ports) + "\n")
     # the decoder lists its read wordlines first
     decoder_lines = bus("rwl", WORDS).split() + bus("wwl", WORDS).split()
@@ -149,14 +138,15 @@ cw_iso   iso   vss 40f
 
 def checkerboard():
     text = [BANNER.format(name="checkerboard.ic", title="Macro array holding the checkerboard")]
-    text.append("* Bit j of word i is set when i + j is odd.\n")
+    text.append("* Bit j of word i is set when i + j is odd. The column is simulated from\n"
+                "* its flat extraction, where the cell nodes are named xcellN_q.\n")
     for bit in range(BITS):
         for row in range(WORDS):
             cell = f"xdut.xcol{bit}.xcell{row}"
             if (row + bit) % 2:
-                text.append(f".ic v({cell}.q)={{vdda}} v({cell}.qb)=0\n")
+                text.append(f".ic v({cell}_q)={{vdda}} v({cell}_qb)=0\n")
             else:
-                text.append(f".ic v({cell}.q)=0 v({cell}.qb)={{vdda}}\n")
+                text.append(f".ic v({cell}_q)=0 v({cell}_qb)={{vdda}}\n")
     return "".join(text)
 
 

@@ -33,15 +33,8 @@ xwrite   wbl  wblb  wdata vddp vss              write_driver
 xsense   hi_n lo_n  rbl refn sae vcas vddp vss  sense_amp
 xlatch   q    qb    hi_n lo_n vddp vss          dout_latch
 
-* estimated wire
-* Bitlines run 16 cell pitches of about 1.4 um on metal 1 beside their
-* neighbours. REFN is routed as a twin of RBL and gets the same estimate.
-cw_rbl   rbl  vss 6f
-cw_refn  refn vss 6f
-cw_wbl   wbl  vss 8f
-cw_wblb  wblb vss 8f
-cw_hi    hi_n vss 1f
-cw_lo    lo_n vss 1f
+* Wire capacitance comes from the extracted layout (layout/column.tcl), so
+* the column holds no estimated wire loads.
 
 * matched gate capacitance on both amplifier inputs
 * About 25 fF each, so the common-mode kick of the input pair (its gates are
@@ -49,38 +42,4 @@ cw_lo    lo_n vss 1f
 * error when the two inputs see slightly different loads.
 xcap_rbl  vss rbl  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcap_refn vss refn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* one column pitch of every wordline
-cw_wwl0  wwl0  vss 0.4f
-cw_wwl1  wwl1  vss 0.4f
-cw_wwl2  wwl2  vss 0.4f
-cw_wwl3  wwl3  vss 0.4f
-cw_wwl4  wwl4  vss 0.4f
-cw_wwl5  wwl5  vss 0.4f
-cw_wwl6  wwl6  vss 0.4f
-cw_wwl7  wwl7  vss 0.4f
-cw_wwl8  wwl8  vss 0.4f
-cw_wwl9  wwl9  vss 0.4f
-cw_wwl10 wwl10 vss 0.4f
-cw_wwl11 wwl11 vss 0.4f
-cw_wwl12 wwl12 vss 0.4f
-cw_wwl13 wwl13 vss 0.4f
-cw_wwl14 wwl14 vss 0.4f
-cw_wwl15 wwl15 vss 0.4f
-cw_rwl0  rwl0  vss 0.4f
-cw_rwl1  rwl1  vss 0.4f
-cw_rwl2  rwl2  vss 0.4f
-cw_rwl3  rwl3  vss 0.4f
-cw_rwl4  rwl4  vss 0.4f
-cw_rwl5  rwl5  vss 0.4f
-cw_rwl6  rwl6  vss 0.4f
-cw_rwl7  rwl7  vss 0.4f
-cw_rwl8  rwl8  vss 0.4f
-cw_rwl9  rwl9  vss 0.4f
-cw_rwl10 rwl10 vss 0.4f
-cw_rwl11 rwl11 vss 0.4f
-cw_rwl12 rwl12 vss 0.4f
-cw_rwl13 rwl13 vss 0.4f
-cw_rwl14 rwl14 vss 0.4f
-cw_rwl15 rwl15 vss 0.4f
 .ends

@@ -10,9 +10,9 @@
 
 .subckt control ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
 + rwlen wwlen pre_n clkb rd clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ ready sleep peri_rst iso vddp vss
++ ready sleep peri_rst iso vddp vdd vss
 xtiming ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
-+ ready sleep peri_rst iso vddp vss control_timing
++ ready sleep peri_rst iso vddp vdd vss control_timing
 
 * write data, loaded on writes only so it holds through reads
 xd0   clkb d0  wr_d vss vss vddp vddp wd0  sky130_fd_sc_hd__edfxtp_1

@@ -3,15 +3,20 @@
 * ==============================================================================
 
 .subckt control_timing ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
-+ ready sleep peri_rst iso vddp vss
++ ready sleep peri_rst iso vddp vdd vss
 
 * ------------------------------------------------------------------------------
 * Clock buffer
 * ------------------------------------------------------------------------------
 
-* clkbuf_8 for 24 flop clocks, the replica pulse, the sense delay and about
+* The first stage sits on VDD and is held by ISO, so the output stage's NMOS
+* gate is at VDD and clkb stays low while VDDP ramps. The nand takes the place
+* of clkbuf_8's first inverter, which keeps the clock delay.
+xisn  iso             vss vss vdd  vdd  iso_n  sky130_fd_sc_hd__inv_1
+xclkg clk iso_n       vss vss vdd  vdd  clkg_n sky130_fd_sc_hd__nand2_4
+* clkinv_8 for 24 flop clocks, the replica pulse, the sense delay and about
 * 40 fF of wire
-xclk  clk vss vss vddp vddp clkb sky130_fd_sc_hd__clkbuf_8
+xclk  clkg_n          vss vss vddp vddp clkb   sky130_fd_sc_hd__clkinv_8
 
 * ------------------------------------------------------------------------------
 * Access qualify
@@ -26,7 +31,8 @@ xwrd  acc we         vss vss vddp vddp wr_d sky130_fd_sc_hd__and2_1
 * Cycle registers
 * ------------------------------------------------------------------------------
 
-xrstn peri_rst vss vss vddp vddp rst_n sky130_fd_sc_hd__inv_1
+* always-on, so the reset holds while VDDP ramps
+xrstn peri_rst vss vss vdd vdd rst_n sky130_fd_sc_hd__inv_1
 xrdq  clkb rd_d rst_n vss vss vddp vddp rd sky130_fd_sc_hd__dfrtp_1
 xwrq  clkb wr_d rst_n vss vss vddp vddp wr sky130_fd_sc_hd__dfrtp_1
 
@@ -42,10 +48,12 @@ xa3   clkb a3 vss vss vddp vddp ra3 sky130_fd_sc_hd__dfxtp_1
 
 * Both replica flops are returned to their idle state by a pulse after the
 * falling edge, so each rising edge moves them exactly like an address bit.
+* PERI_RST holds them there, and its NMOS in the a21oi keeps the reset low
+* while VDDP ramps.
 xrinv clkb        vss vss vddp vddp clkb_n    sky130_fd_sc_hd__inv_1
 xrdl0 clkb        vss vss vddp vddp clkb_d0   sky130_fd_sc_hd__clkdlybuf4s50_1
 xrdl1 clkb_d0     vss vss vddp vddp clkb_d1   sky130_fd_sc_hd__clkdlybuf4s50_1
-xrpul clkb_n clkb_d1 vss vss vddp vddp rep_rst_n sky130_fd_sc_hd__nand2_1
+xrpul clkb_n clkb_d1 peri_rst vss vss vddp vddp rep_rst_n sky130_fd_sc_hd__a21oi_1
 
 * ------------------------------------------------------------------------------
 * Replica predecode, falling line
@@ -103,6 +111,13 @@ xwl   wlen_raw clkb vss vss vddp vddp wlen  sky130_fd_sc_hd__and2_2
 * and2_4 for 16 nand3_1 enable inputs and the decoder wire
 xrwl  wlen rd       vss vss vddp vddp rwlen sky130_fd_sc_hd__and2_4
 xwwl  wlen wr       vss vss vddp vddp wwlen sky130_fd_sc_hd__and2_4
+
+* ISO pull-downs, gates on the always-on ISO. 4 um holds an and2_4 that is
+* fully on to 139 mV at ff and 85 C, where 2 um leaves 300 mV.
+xpdr  rwlen iso vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdw  wwlen iso vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Precharge

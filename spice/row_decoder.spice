@@ -46,9 +46,12 @@ xmp  wl wl_n vddp vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15
 xmn  wl wl_n vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ISO is always-on and holds the line low while VDDP is collapsed
-xclamp wl iso vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ISO is always-on and holds the line low while VDDP is collapsed or ramps.
+* With the enable held low the driver is off, and what lifts the line is the
+* VDDP ramp through the driver's drain junction and its lagging gate. 1 um
+* keeps that under 50 mV with margin at ff, where 0.42 um let 19 mV through.
+xclamp wl iso vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 * ------------------------------------------------------------------------------

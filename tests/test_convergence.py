@@ -45,7 +45,7 @@ def test_reference_config_tightens_and_moves_decks():
     assert 'options = "klu reltol=1e-4"' in text
     assert 'deck    = "build/convergence/benches/macro.sp"' in text
     assert 'deck = "build/convergence/benches/column.sp"' in text
-    assert "[[fault]]" not in text and "read_buffer_gate" not in text
+    assert "[[fault]]" not in text and "read_enable_gate" not in text
     assert "[[bench]]" in text and 'name = "column"' in text
 
 

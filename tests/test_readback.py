@@ -240,6 +240,28 @@ def test_vcas_settle_of_known_exponential():
     assert readback.vcas_settle_ns(signals, VDD) == pytest.approx(expected, rel=0.01)
 
 
+def test_vcas_settle_ignores_kick_inside_a_long_step():
+    # settled well before SAE, then kicked by 30 mV inside one coarse step
+    start = 20e-9
+    tau = 5e-9
+    time = np.concatenate([np.arange(0, 149.8e-9, 10e-12), [149.8e-9, 150.2e-9, 150.6e-9, 151e-9]])
+    vcas = np.where(time > start, 0.6 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    vcas[time > 150e-9] -= 0.030
+    sae = np.where(time > 150e-9, VDD, 0.0)
+    signals = {"time": time, "xdut.vcas": vcas,
+               "xdut.bias_en": np.where(time > start, VDD, 0.0), "xdut.sae": sae}
+    expected = tau * np.log(0.6 / 0.010) * 1e9
+    assert readback.vcas_settle_ns(signals, VDD) == pytest.approx(expected, rel=0.01)
+
+
+def test_vcas_settle_without_sense_enable_fails():
+    time = np.arange(0, 100e-9, 10e-12)
+    signals = {"time": time, "xdut.vcas": np.full_like(time, 0.6),
+               "xdut.bias_en": np.where(time > 20e-9, VDD, 0.0), "xdut.sae": np.zeros_like(time)}
+    with pytest.raises(readback.ReadbackError):
+        readback.vcas_settle_ns(signals, VDD)
+
+
 @pytest.mark.parametrize("order", [(1.0e-9, 1.3e-9), (1.3e-9, 1.0e-9)])
 def test_wlen_margin_is_least(order):
     time = np.arange(0, 80e-9, 10e-12)

@@ -20,11 +20,14 @@ def test_tools_are_present():
     assert KIT_VERILOG.is_dir()
 
 
-def run_bench(design, tag, tmp_path, expect_pass=True):
+def run_bench(design, tag, tmp_path, expect_pass=True, mapped=False):
     program = tmp_path / f"wake_seq_{tag}.vvp"
     sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", design,
                ROOT / "tests" / "rtl" / "wake_seq_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program)]
+    # the mapped netlist's state nets are driven by kit flops, so the bench
+    # forces them in another way
+    defines = ["-DMAPPED"] if mapped else []
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program)] + defines
                    + [str(source) for source in sources], check=True, cwd=ROOT)
     result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=ROOT, timeout=300)
     assert result.returncode == 0, result.stderr
@@ -50,7 +53,7 @@ def test_rtl(tmp_path):
 
 def test_mapped_netlist(tmp_path):
     subprocess.run(["bash", "scripts/build_wake_seq.sh"], check=True, cwd=ROOT)
-    run_bench(ROOT / "build" / "rtl" / "wake_seq.v", "mapped", tmp_path)
+    run_bench(ROOT / "build" / "rtl" / "wake_seq.v", "mapped", tmp_path, mapped=True)
 
 
 # ------------------------------------------------------------------------------
@@ -60,10 +63,14 @@ def test_mapped_netlist(tmp_path):
 # temporary folder, and the testbench must report the named output.
 
 @pytest.mark.parametrize("tag, original, broken, message", [
-    ("reset_state", "asleep   <= 1'b1;", "asleep   <= 1'b0;", "hdr_n"),
-    ("iso_edge",    "negedge gated_clk or", "posedge gated_clk or", "iso"),
-    ("boost_short", "assign boost    = waking;", "assign boost    = waking & clk;", "boost"),
-    ("gate_open",   "~(asleep & sleep)", "1'b1", "gated clock moved"),
+    ("reset_state",   "asleep   <= 1'b1;", "asleep   <= 1'b0;", "hdr_n"),
+    ("iso_edge",      "negedge gated_clk or", "posedge gated_clk or", "iso"),
+    ("boost_short",   "assign boost    = waking_only;", "assign boost    = waking_only & clk;", "boost"),
+    ("gate_open",     "~(asleep_only & sleep)", "1'b1", "gated clock moved"),
+    ("gate_release",  " | ~reset_sync_n;", ";", "release edges"),
+    ("one_flop_sync", "reset_sync_n <= reset_meta_n;", "reset_sync_n <= 1'b1;", "release edges"),
+    ("ready_raw",     "assign ready    = active_only;", "assign ready    = active;", "ready before recovery edge"),
+    ("no_recovery",   "isolated <= ~legal | (sleep", "isolated <= (sleep", "isolated flop after recovery"),
 ])
 def test_broken_design_fails(tmp_path, tag, original, broken, message):
     text = (ROOT / "rtl" / "wake_seq.sv").read_text()

@@ -17,7 +17,8 @@ vbench bench 0 {vdd}
 * ==============================================================================
 iref   pgate 0 10u
 xmref  pgate pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsrc  ibias pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsrc  ib_src pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vibias ib_src ibias 0
 
 * ==============================================================================
 * Wake controls on the always-on supply
@@ -59,53 +60,61 @@ xamp13 hi13 lo13 rbl refn sae vcas vddp 0 sense_amp
 xamp14 hi14 lo14 rbl refn sae vcas vddp 0 sense_amp
 xamp15 hi15 lo15 rbl refn sae vcas vddp 0 sense_amp
 
-xlat0s hi0 qn0 0 0 vddp vddp q0  sky130_fd_sc_hd__nand2_1
-xlat0r lo0 q0  0 0 vddp vddp qn0 sky130_fd_sc_hd__nand2_1
-xlat1s hi1 qn1 0 0 vddp vddp q1  sky130_fd_sc_hd__nand2_1
-xlat1r lo1 q1  0 0 vddp vddp qn1 sky130_fd_sc_hd__nand2_1
-xlat2s hi2 qn2 0 0 vddp vddp q2  sky130_fd_sc_hd__nand2_1
-xlat2r lo2 q2  0 0 vddp vddp qn2 sky130_fd_sc_hd__nand2_1
-xlat3s hi3 qn3 0 0 vddp vddp q3  sky130_fd_sc_hd__nand2_1
-xlat3r lo3 q3  0 0 vddp vddp qn3 sky130_fd_sc_hd__nand2_1
-xlat4s hi4 qn4 0 0 vddp vddp q4  sky130_fd_sc_hd__nand2_1
-xlat4r lo4 q4  0 0 vddp vddp qn4 sky130_fd_sc_hd__nand2_1
-xlat5s hi5 qn5 0 0 vddp vddp q5  sky130_fd_sc_hd__nand2_1
-xlat5r lo5 q5  0 0 vddp vddp qn5 sky130_fd_sc_hd__nand2_1
-xlat6s hi6 qn6 0 0 vddp vddp q6  sky130_fd_sc_hd__nand2_1
-xlat6r lo6 q6  0 0 vddp vddp qn6 sky130_fd_sc_hd__nand2_1
-xlat7s hi7 qn7 0 0 vddp vddp q7  sky130_fd_sc_hd__nand2_1
-xlat7r lo7 q7  0 0 vddp vddp qn7 sky130_fd_sc_hd__nand2_1
-xlat8s hi8 qn8 0 0 vddp vddp q8  sky130_fd_sc_hd__nand2_1
-xlat8r lo8 q8  0 0 vddp vddp qn8 sky130_fd_sc_hd__nand2_1
-xlat9s hi9 qn9 0 0 vddp vddp q9  sky130_fd_sc_hd__nand2_1
-xlat9r lo9 q9  0 0 vddp vddp qn9 sky130_fd_sc_hd__nand2_1
-xlat10s hi10 qn10 0 0 vddp vddp q10  sky130_fd_sc_hd__nand2_1
-xlat10r lo10 q10  0 0 vddp vddp qn10 sky130_fd_sc_hd__nand2_1
-xlat11s hi11 qn11 0 0 vddp vddp q11  sky130_fd_sc_hd__nand2_1
-xlat11r lo11 q11  0 0 vddp vddp qn11 sky130_fd_sc_hd__nand2_1
-xlat12s hi12 qn12 0 0 vddp vddp q12  sky130_fd_sc_hd__nand2_1
-xlat12r lo12 q12  0 0 vddp vddp qn12 sky130_fd_sc_hd__nand2_1
-xlat13s hi13 qn13 0 0 vddp vddp q13  sky130_fd_sc_hd__nand2_1
-xlat13r lo13 q13  0 0 vddp vddp qn13 sky130_fd_sc_hd__nand2_1
-xlat14s hi14 qn14 0 0 vddp vddp q14  sky130_fd_sc_hd__nand2_1
-xlat14r lo14 q14  0 0 vddp vddp qn14 sky130_fd_sc_hd__nand2_1
-xlat15s hi15 qn15 0 0 vddp vddp q15  sky130_fd_sc_hd__nand2_1
-xlat15r lo15 q15  0 0 vddp vddp qn15 sky130_fd_sc_hd__nand2_1
+xlat0   q0   qb0   hi0   lo0   vddp 0 dout_latch
+xlat1   q1   qb1   hi1   lo1   vddp 0 dout_latch
+xlat2   q2   qb2   hi2   lo2   vddp 0 dout_latch
+xlat3   q3   qb3   hi3   lo3   vddp 0 dout_latch
+xlat4   q4   qb4   hi4   lo4   vddp 0 dout_latch
+xlat5   q5   qb5   hi5   lo5   vddp 0 dout_latch
+xlat6   q6   qb6   hi6   lo6   vddp 0 dout_latch
+xlat7   q7   qb7   hi7   lo7   vddp 0 dout_latch
+xlat8   q8   qb8   hi8   lo8   vddp 0 dout_latch
+xlat9   q9   qb9   hi9   lo9   vddp 0 dout_latch
+xlat10  q10  qb10  hi10  lo10  vddp 0 dout_latch
+xlat11  q11  qb11  hi11  lo11  vddp 0 dout_latch
+xlat12  q12  qb12  hi12  lo12  vddp 0 dout_latch
+xlat13  q13  qb13  hi13  lo13  vddp 0 dout_latch
+xlat14  q14  qb14  hi14  lo14  vddp 0 dout_latch
+xlat15  q15  qb15  hi15  lo15  vddp 0 dout_latch
 
 * ==============================================================================
 * Measurements
 * ==============================================================================
-.tran 0.05n {t_fire + 12n}
-.save v(vcas)
+.tran 0.05n {t_fire + 21n}
+.save v(vcas) v(sae) v(hi0) v(vddp) i(vibias)
 
 .control
 run
+let half = v(vddp)[0] / 2
+
+* wake from 0 V
 meas tran vcas_final_v find v(vcas) at=59.5n
 meas tran wake_high_v max v(vcas) from=22n to=59.5n
 meas tran wake_low_v min v(vcas) from=22n to=59.5n
-meas tran vcas_min_v min v(vcas) from=60n to=66n
+meas tran ibias_sleep avg i(vibias) from=1n to=1.9n
 let vcas_wake_error_mv = max(wake_high_v - vcas_final_v, vcas_final_v - wake_low_v) * 1000
+let ibias_sleep_na = ibias_sleep * 1e9
+
+* kick while SAE is high
+meas tran vcas_min_v min v(vcas) from=60n to=65n
+meas tran vcas_max_v max v(vcas) from=60n to=65n
 let vcas_kick_mv = (vcas_final_v - vcas_min_v) * 1000
-print vcas_final_v vcas_wake_error_mv vcas_kick_mv
+let vcas_rise_mv = (vcas_max_v - vcas_final_v) * 1000
+
+* reset after SAE falls, and the level at the next SAE of a 50 MHz clock
+meas tran reset_min_v min v(vcas) from=65n to=70n
+meas tran reset_max_v max v(vcas) from=65n to=70n
+meas tran vcas_next_v find v(vcas) at=80n
+let vcas_reset_low_mv = (vcas_final_v - reset_min_v) * 1000
+let vcas_reset_high_mv = (reset_max_v - vcas_final_v) * 1000
+let vcas_next_error_mv = abs(vcas_next_v - vcas_final_v) * 1000
+
+* decision on 60 mV with all 16 firing
+meas tran sae_rise when v(sae)=$&half rise=1
+meas tran hi_fall  when v(hi0)=$&half fall=1
+let decision_ns = (hi_fall - sae_rise) * 1e9
+
+print vcas_final_v vcas_wake_error_mv ibias_sleep_na vcas_kick_mv vcas_rise_mv
+print vcas_reset_low_mv vcas_reset_high_mv vcas_next_error_mv decision_ns
 .endc
 .end

@@ -50,10 +50,8 @@ xsae   sae_in 0 0 bench bench sae sky130_fd_sc_hd__buf_4
 xpos   pos_hi pos_lo high refn_pos sae vcas vddp 0 sense_amp
 xneg   neg_hi neg_lo low  refn_neg sae vcas vddp 0 sense_amp
 
-xpos_s pos_hi pos_qn 0 0 vddp vddp pos_q  sky130_fd_sc_hd__nand2_1
-xpos_r pos_lo pos_q  0 0 vddp vddp pos_qn sky130_fd_sc_hd__nand2_1
-xneg_s neg_hi neg_qn 0 0 vddp vddp neg_q  sky130_fd_sc_hd__nand2_1
-xneg_r neg_lo neg_q  0 0 vddp vddp neg_qn sky130_fd_sc_hd__nand2_1
+xpos_lat pos_q pos_qb pos_hi pos_lo vddp 0 dout_latch
+xneg_lat neg_q neg_qb neg_hi neg_lo vddp 0 dout_latch
 cpos_hi pos_hi 0 2f
 cpos_lo pos_lo 0 2f
 cneg_hi neg_hi 0 2f

@@ -90,10 +90,12 @@ meas tran t_brise   when boost_fr=0.5 rise=1
 meas tran t_bfall   when boost_fr=0.5 fall=1
 meas tran t_hdr_on  when hdr_fr=0.5   fall=1
 meas tran t_vddp    when vddp_fr=0.95 rise=1
-meas tran i_sleep   avg i(vdd) from=60n to=220n
-meas tran i_hdr_off avg i(vhdr) from=60n to=220n
+* The reset release passes the synchroniser at the edge at 50 ns, so the
+* sleep window starts after the gated clock's last fall at 60 ns.
+meas tran i_sleep   avg i(vdd) from=70n to=230n
+meas tran i_hdr_off avg i(vhdr) from=70n to=230n
 meas tran i_inrush  min i(vhdr) from=240n to=270n
-meas tran gclk_max  max v(xdut.gated_clk) from=60n to=220n
+meas tran gclk_max  max v(xdut.gated_clk) from=70n to=230n
 
 let wake_ready_ns  = (t_ready - t_release) * 1e9
 let iso_release_ns = (t_iso - t_ready) * 1e9

@@ -53,7 +53,7 @@ xbslp vss     vss vss vbnch vbnch sleep    sky130_fd_sc_hd__buf_2
 xdut ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
 + rwlen wwlen pre_n clkb rd clk en we a0 a1 a2 a3
 + din din din din din din din din din din din din din din din din
-+ ready sleep peri_rst iso vddp vss control
++ ready sleep peri_rst iso vddp vddp vss control
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -85,10 +85,10 @@ partitioned onto the floating pair drains and slows the decision.
 The offset is measured by benches/sense_offset.sp, which bisects the RBL
 precharge level in nine steps from +-40 mV to a resolution of 0.16 mV, with
 both inputs precharged through their own devices and floating on their real
-capacitance when SAE fires. Each sample takes about 3 s of CPU time. The
-30-sample runs at tt (`signoff sim signoff/wakesram.toml sense_offset
---corner tt`, schematic) are listed in the following table in the order they
-were made.
+capacitance when SAE fires. A second search of seven steps repeats it with
+the output latch in the other state. Each sample takes about 3.5 s of CPU
+time. The 30-sample runs on the schematic are listed in the following table
+in the order they were made.
 
 =================================================  ========  ===========
 Amplifier and bench                                Sigma     Mean
@@ -97,13 +97,21 @@ First latch, switch above source, CM VDD - 80 mV   13.99 mV  +10.4 mV
 Larger latch, switch above source, CM VDD - 80 mV  8.66 mV   +8.2 mV
 Same, common mode VDD - 250 mV                     7.30 mV
 Same, 25 fF matched input capacitors               6.35 mV
-Cascode on the switch (the final amplifier)        6.63 mV   -4.2 mV
+Cascode on the switch, nand2 output latch          6.63 mV   -4.2 mV
+Same, inverters and nor2 output latch, tt          4.76 mV   -2.0 mV
+Same, ss                                           4.61 mV   -2.0 mV
+Same, ff                                           5.13 mV   -2.1 mV
 =================================================  ========  ===========
 
 The first latch had NMOS 2.0/0.15 and PMOS 1.0/0.3, the larger one NMOS
-4.0/0.3 and PMOS 2.0/0.5. The final amplifier meets the 8 mV limit. The move
-of the input common mode from VDD - 80 mV to VDD - 250 mV, made for the
-held-read margin, took about 1.4 mV off the sigma.
+4.0/0.3 and PMOS 2.0/0.5. The move of the input common mode from VDD - 80 mV
+to VDD - 250 mV, made for the held-read margin, took about 1.4 mV off the
+sigma. Up to the fifth row the testbench left the output latch in a random
+state. The last three rows come from the testbench that holds the latch low
+and also searches with it high, with the output latch of inverters and nor2
+gates (`signoff sim signoff/wakesram.toml sense_offset --corner CORNER
+--samples 30`, runs mc1_tt, mc1_ss and mc1_ff). Every corner meets the 6 mV
+design target with the amplifier sizes of section 4 unchanged.
 
 6. Sensitivities
 ================
@@ -124,14 +132,17 @@ RBL precharge device               0.5
 =================================  =====================
 
 With these weights the table of section 4 predicts a sigma of about 5.0 mV,
-of which 3.9 mV is the input pair and 3.1 mV the latch NMOS. The
-larger-latch run at VDD - 80 mV was about 1.7 times that prediction, and the
-final run is about 1.3 times it. The rest of the factor has not been
-explained. A candidate with a 3 um2 input pair and a 1.8 um2 latch NMOS
-slowed the decision at sf to 0.50 to 0.59 ns and was not kept.
+of which 3.9 mV is the input pair and 3.1 mV the latch NMOS. The runs with
+the nand2 output latch were 1.3 to 1.7 times that prediction, because their
+samples mixed two start-up states about 10 mV apart. With the latch held in
+one state the measured sigma is 4.6 to 5.1 mV, in line with the prediction.
+A candidate with a 3 um2 input pair and a 1.8 um2 latch NMOS slowed the
+decision at sf to 0.50 to 0.59 ns and was not kept.
 
 7. Systematic offset
 ====================
 
-The mean of the final 30 samples is -4.2 mV. It does not enter the sigma
-row, and the held read keeps about 240 mV of margin at tt against it.
+The mean of the 30 samples is -2.0 mV at tt and ss and -2.1 mV at ff, and
+the nominal offset is -0.9 mV at tt and ff and -1.0 mV at ss. The mean does
+not enter the sigma row, and a negative offset adds to the held read's
+margin.

@@ -14,5 +14,5 @@ name = "column"
 deck = "benches/column.sp"
 
 [[fault]]
-patch = "tests/faults/read_buffer_gate.patch"
+patch = "tests/faults/read_enable_gate.patch"
 fails = "spec:bitline_difference"
