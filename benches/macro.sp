@@ -6,16 +6,18 @@
 .param tck = 20n
 .param tedge = 10n
 .param thold = 0.5n
-.param tin = {tedge + thold}
+.param tin = {tedge + 2*tck + thold}
 
 .include benches/macro_fixture.inc
 
 * ==============================================================================
 * Stimulus through kit buffers on the bench supply
 * ==============================================================================
-* Accesses start at edge 2 (50 ns): 16 writes, 16 reads, 16 inverse writes,
-* 16 reads. Every input changes at the datasheet's hold time after the rising
-* edge, so each corner also checks that hold.
+* READY rises after edge 3, once the reset release has passed the
+* sequencer's synchroniser and the wake. Accesses start at edge 4 (90 ns):
+* 16 writes, 16 reads, 16 inverse writes, 16 reads. Every input changes at
+* the datasheet's hold time after the rising edge, so each corner also checks
+* that hold.
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 0
@@ -72,7 +74,7 @@ xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 * Device bypass cuts this run by about a fifth. The convergence target checks
 * this bench's figures with it against a tight reference without it.
 .option bypass=1
-.tran 0.5n {tedge + 66*tck}
+.tran 0.5n {tedge + 68*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode
 * does not run it a second time.

@@ -433,12 +433,11 @@ Each has a design note with its cause and fix.
        high). The nand2 latch loads the two amplifier outputs unequally, so
        the previous read's data biases the next decision by about 10 mV.
      - medium
-     - Not fixed yet. The offset sigma (6.63 mV) is met, but its samples mix
-       start-up states. The bench must name its floating nodes and judge both
-       latch states, and the amplifier outputs need a load that does not
-       follow the held data, before the 6 mV budget is judged.
-     - sense_offset bench (sign-off note on the operating point); design
-       note on the offset testbench start-up
+     - Fixed. The bench sets every floating node and searches with the
+       latch in each state, and each amplifier output now drives an equal
+       inverter ahead of the latch (review item 33).
+     - sense_offset bench (offset_q0_mv, offset_q1_mv); design notes on the
+       offset testbench start-up and the offset latch
    * - At the default tolerance the whole sign-off needed about 280 CPU
        minutes, against 200 for CI.
      - high
@@ -447,3 +446,51 @@ Each has a design note with its cause and fix.
        runs took 222 and 191 CPU minutes and 35 and 30 minutes on 8 cores,
        so the budget is met only at its edge, which stays open.
      - CPU and memory table in README; design note on the sign-off CPU budget
+   * - On the first drawn column the amplifier decided about twice as slowly
+       as on the schematic (held read 1.80 against 1.00 ns at tt, latch
+       0.86 against 0.26 ns), because its drains, outputs, tail and common
+       source carried 8 to 12 fF of wiring each and RBL twice the wiring of
+       REFN. The macro's access time at ss reached 5.98 ns against the 6 ns
+       row.
+     - high
+     - The periphery rows were reordered so the pair sits between the tail
+       and the latch, local wiring replaced the long risers, and a dummy
+       metal3 line gives REFN the wiring of RBL. The sense nodes now carry
+       3 to 6 fF and RBL and REFN agree within 0.3 %. Access at ss is
+       5.67 ns, inside the row and over the plan's 4.8 ns budget, which stays
+       open.
+     - macro bench access_ns on the extracted column; design note on the
+       column layout
+   * - A VCAS charge cancellation in every amplifier made 3 of 10 column
+       samples at tt read a held 1 as 0, although every held margin was above
+       200 mV. At the sign-off time step the decision fell inside two steps
+       of about 0.4 ns, and the same sample with a 50 ps largest step read
+       correctly.
+     - medium
+     - The cancellation was taken out, so the VCAS kick budget stays missed
+       (review item 34). The time step across the SAE edge is recorded in
+       the note on the time step at the sense edge.
+     - column bench mismatch samples; design notes on the VCAS kick and the
+       time step at the sense edge
+   * - With the reset synchroniser READY rises only after the third edge, so
+       the macro bench's first two writes were presented before READY,
+       correctly ignored, and their words read as errors.
+     - low
+     - The macro bench starts its accesses at edge 4.
+     - macro bench read-back
+   * - The retention read-back took the settled VCAS by interpolation across
+       the SAE edge, inside the amplifiers' kick, so a shift of the time steps
+       moved vcas_settle_ns from 11 to 42 ns.
+     - low
+     - The settled value is the last saved point before SAE leaves 10 % of
+       the supply.
+     - read-back unit tests of the VCAS settling; design note on the VCAS
+       settling read-back
+   * - At the default truncation tolerance the convergence target disagrees
+       on the held margin, the differential kick, the access time and the
+       WLEN margin, because one time step spans the whole SAE rise.
+     - medium
+     - A truncation tolerance of 2 brings every figure into agreement at
+       1.4 to 1.6 times the CPU, which the CI budget cannot carry, so it is
+       not applied and the disagreement stays open.
+     - convergence target; design note on the time step at the sense edge

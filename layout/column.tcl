@@ -96,13 +96,15 @@ proc label_port {name layer x y} {
 
 proc device_cell {type w l nf} {
     set name [string map {. p} "${type}fet_w${w}_l${l}_nf${nf}"]
+    # periphery devices have their stripe contacts to metal1 at the bottom end
+    if {$::track_layer eq "metal2"} { set via +1; append name _b } else { set via 1 }
     if {[lsearch [cellname list allcells] $name] < 0} {
         cellname create $name
         load $name
         box 0 0 0 0
         set model sky130_fd_pr__${type}fet_01v8
         set parameters [dict merge [sky130::${model}_defaults] \
-            [list w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1]]
+            [list w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1 viasrc $via viadrn $via]]
         sky130::${model}_draw $parameters
         property gencell $model
         property parameters $parameters
@@ -112,7 +114,8 @@ proc device_cell {type w l nf} {
 }
 
 # Places a device with its diffusion centred at (x, y). Returns the terminal
-# list {stripe_x ...} {gate_x ...} gate_y.
+# list {stripe_x ...} {gate_x ...} gate_y stripe_y, where stripe_y is the
+# height of the stripe contacts to metal1.
 # Fingers shorter than 0.26 um get interleaved gate contacts and a wider pitch
 # from the generator, which the terminal list below does not follow.
 proc place_device {instance type w l nf x y} {
@@ -128,20 +131,23 @@ proc place_device {instance type w l nf x y} {
     for {set k 0} {$k <= $nf} {incr k} { lappend stripes [expr {$x + ($k - $nf/2.0) * $pitch}] }
     set gates {}
     for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$x + ($j - ($nf - 1)/2.0) * $pitch}] }
-    return [list $stripes $gates [expr {$y + $w/2.0 + $gap}]]
+    set stripe_y [expr {$::track_layer eq "metal2" ? $y - $w/2.0 + 0.23 : $y}]
+    return [list $stripes $gates [expr {$y + $w/2.0 + $gap}] $stripe_y]
 }
 
 # ------------------------------------------------------------------------------
 # Row builder
 # ------------------------------------------------------------------------------
 # A row of devices has a gate channel above it and a source/drain channel
-# below it, both of metal1 tracks. A metal2 stub drops from every pad to the
+# below it, both of horizontal tracks, and a stub joins every pad to the
 # track of its net. A net that leaves the row lands on its tracks from a
-# metal3 riser at riser(net), and every landing is checked against the stubs
-# of other nets that pass it.
+# metal3 riser at riser(net). On metal1 tracks every landing is checked
+# against the stubs of other nets that pass it, and on metal2 tracks every
+# tap is.
 # devices: {instance type w l nf x {stripe nets} {gate nets}}
 # gate, drain: track lists, nearest the devices first, each a list of nets
 # stacked: nets whose stripes get a via1 and via2 stack instead of a stub
+# stretch(row,net): more x positions that the net's track must reach
 # skipped: nets whose stripes the caller connects
 # Returns the bottom edge. Tracks of nets in ::riser reach its x.
 
@@ -151,6 +157,11 @@ set row_margin  0.2
 # drain track keeps 0.5 um from the diffusion where a tap sits on it.
 set gate_gap    0.42
 set drain_gap   0.5
+# Periphery tracks are metal2 of minimum width, reached from each pad by a
+# metal1 stub and one via1, so that a landing needs only its via2. The
+# bitcell keeps its full-width metal1 wordlines and metal2 stubs.
+set track_half  0.07
+set track_layer metal2
 
 proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
     global track_pitch riser landing
@@ -183,7 +194,7 @@ proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
     set stubs {}
     foreach device $devices {
         lassign $device instance type w l nf x stripe_nets gate_nets
-        lassign [place_device $instance $type $w $l $nf $x $yd] stripes gates gate_y
+        lassign [place_device $instance $type $w $l $nf $x $yd] stripes gates gate_y stripe_y
         foreach sx $stripes net $stripe_nets {
             if {$net in $skipped} continue
             if {$net in $stacked} {
@@ -193,17 +204,25 @@ proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
             }
             if {![dict exists $span s,$net]} { error "$name: no drain track for $net" }
             set track [lindex [dict get $span s,$net] 0]
-            via1 $sx $yd v
-            rect metal2 [expr {$sx - 0.07}] $track [expr {$sx + 0.07}] $yd
+            if {$::track_layer eq "metal2"} {
+                rect metal1 [expr {$sx - 0.07}] $track [expr {$sx + 0.07}] $stripe_y
+            } else {
+                via1 $sx $yd v
+                rect metal2 [expr {$sx - 0.07}] $track [expr {$sx + 0.07}] $yd
+            }
             via1 $sx $track h
             dict lappend span s,$net $sx
-            lappend stubs [list $net $sx $track $yd $track]
+            lappend stubs [list $net $sx $track $stripe_y $track]
         }
         foreach gx $gates net $gate_nets {
             if {![dict exists $span g,$net]} { error "$name: no gate track for $net" }
             set track [lindex [dict get $span g,$net] 0]
-            via1 $gx $gate_y h
-            rect metal2 [expr {$gx - 0.07}] $gate_y [expr {$gx + 0.07}] $track
+            if {$::track_layer eq "metal2"} {
+                rect metal1 [expr {$gx - 0.07}] $gate_y [expr {$gx + 0.07}] $track
+            } else {
+                via1 $gx $gate_y h
+                rect metal2 [expr {$gx - 0.07}] $gate_y [expr {$gx + 0.07}] $track
+            }
             via1 $gx $track h
             dict lappend span g,$net $gx
             lappend stubs [list $net $gx $gate_y $track $track]
@@ -215,6 +234,16 @@ proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
         lassign $item kind net x
         set track [lindex [dict get $span s,$net] 0]
         tap $kind $x $track
+        if {$::track_layer eq "metal2"} {
+            via1 $x $track h
+            foreach stub $stubs {
+                lassign $stub other sx y1 y2 end
+                if {$track < min($y1, $y2) - 0.3 || $track > max($y1, $y2) + 0.3} continue
+                if {$other ne $net && abs($sx - $x) < 0.4} { lappend ::conflicts "$name: $net tap at $x beside $other at $sx" }
+                # a tap shares a via of its own net or keeps clear of it
+                if {$other eq $net && abs($sx - $x) > 0.001 && abs($sx - $x) < 0.43} { lappend ::conflicts "$name: $net tap at $x beside its via at $sx" }
+            }
+        }
         dict lappend span s,$net $x
     }
 
@@ -223,7 +252,12 @@ proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
         set net [lindex [split $key ,] 1]
         set y [lindex $value 0]
         set xs [lrange $value 2 end]
-        if {[info exists riser($net)]} {
+        if {[info exists ::stretch($name,$net)]} { lappend xs {*}$::stretch($name,$net) }
+        if {[info exists riser($net)] && $::track_layer eq "metal2"} {
+            lappend xs $riser($net)
+            lappend landing($net) $y
+            via2 $riser($net) $y
+        } elseif {[info exists riser($net)]} {
             set x $riser($net)
             foreach stub $stubs {
                 lassign $stub other sx y1 y2 end
@@ -246,10 +280,13 @@ proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
         if {[llength $xs] == 0} { continue }
         set xs [lsort -real $xs]
         lappend segments($y) [list [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $net]
-        rect metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
-        # pads of one net closer than metal2 spacing are joined
+        rect $::track_layer [expr {[lindex $xs 0] - 0.16}] [expr {$y - $::track_half}] [expr {[lindex $xs end] + 0.16}] [expr {$y + $::track_half}]
+        # pads of one net closer than metal1 or metal2 spacing are joined
         foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-            if {$right - $left < 0.5} { rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}] }
+            if {$right - $left < 0.5} {
+                rect metal1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+                rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+            }
         }
         set ::track($name,$net,[lindex [split $key ,] 0]) $y
     }
@@ -296,6 +333,8 @@ proc draw_bitcell {} {
     global size riser landing cell_height
     set ::gate_gap  0.40
     set ::drain_gap 0.30
+    set ::track_half 0.13
+    set ::track_layer metal1
     cellname create bitcell
     load bitcell
     set ::parent bitcell
@@ -347,6 +386,8 @@ proc draw_bitcell {} {
     rect nwell 3.28 0 5.47 $cell_height
     set ::gate_gap  0.42
     set ::drain_gap 0.5
+    set ::track_half 0.07
+    set ::track_layer metal2
 }
 
 # Tap row of the array: substrate taps on both sides of the VDDA well and a
@@ -403,17 +444,23 @@ for {set word 0} {$word < 16} {incr word} {
     identify xcell$word
 }
 
-# metal3 risers, 0.62 um apart where they share rows, each placed where its
-# landings are clear of the stubs of other nets
+# Metal3 risers are at least 0.63 um apart where they share rows. The
+# amplifier's inner nets rise only through neighbouring rows, and the two
+# sides of each pair sit mirrored about the middle of the latch.
 array unset riser
 array unset landing
 array set riser {
-    wbl  1.33   wblb 0.33   vss  7.6    rbl  8.42
-    source 0.4  vddp 1.02   hi_n 1.65   pre_n 2.27  sae  2.9
-    refn 3.6    lo_n 4.05   drain_lo 4.73 drain_hi 5.35 tail 5.97
+    wbl  1.33   wblb     0.33   vss      7.3    rbl   8.42   refn   5.54
+    vddp 0.4    pre_n    3.0    sae      1.05   source 2.9
+    drain_lo 1.75   lo_n 2.9    hi_n     4.74   drain_hi 5.89
 }
 # the array's own lines join the risers
 foreach net {wbl wblb rbl} { lappend landing($net) [expr {$array_base + 0.3}] }
+
+# The REFN riser goes on up into the array between the VDDA and VSS lines, as
+# a dummy line that brings C_REFN to C_RBL. Its end was set from the
+# extracted column and must be set again when the wiring of either net moves.
+lappend landing(refn) [word_y 15 0]
 
 # Rows of the periphery keep 0.5 um between their outer tracks, so that pads
 # on facing tracks of two rows clear each other. Rows with no tap on their
@@ -431,122 +478,17 @@ set bottom [row write 0 [list \
     [list xpb p $wp $lp 1 3.8  {wblb vddp} {wdata}] \
     [list xpt p $wp $lp 1 4.8  {vddp wbl}  {wblb}] \
     [list xmp p $wc $lc 1 5.8  {vddp rbl}  {pre_n}] \
-] {{wblb} {wdata} {pre_n}} {{wbl rbl} {wblb} {vss} {vddp}} {} {{n vddp 5.3} {p vss 7.0}}]
+] {{wblb} {wdata} {pre_n}} {{wbl rbl} {wblb} {vss} {vddp}} {} {{n vddp 5.58} {p vss 7.0}}]
 set drain_gap 0.5
 set yd $row_yd(write)
 
 # the array's right VSS line comes down to the VSS track of the write row
 set y $track(write,vss,s)
 rect metal3 6.55 [expr {$y - 0.165}] 6.85 $array_base
-via1 6.7 $y h
 via2 6.7 $y
+rect metal2 6.7 [expr {$y - 0.15}] $riser(vss) [expr {$y + 0.15}]
+rect metal3 6.7 [expr {$y - 0.165}] $riser(vss) [expr {$y + 0.165}]
 rect nwell 3.255 [expr {$track(write,vddp,s) - 0.385}] 6.345 [expr {$yd + $wp/2.0 + 0.5}]
-
-# sense amplifier, PMOS
-lassign $size(sense_latch_p) wl ll
-lassign $size(sense_reset)   wr lr
-set top $bottom
-set bottom [row sense_p $top [list \
-    [list xmp_hi  p $wl $ll 1 1.0 {hi_n vddp}     {lo_n}] \
-    [list xmp_lo  p $wl $ll 1 2.4 {vddp lo_n}     {hi_n}] \
-    [list xmr_hi  p $wr $lr 1 3.6 {hi_n vddp}     {sae}] \
-    [list xmr_lo  p $wr $lr 1 4.6 {vddp lo_n}     {sae}] \
-    [list xmr_dhi p $wr $lr 1 5.6 {drain_hi vddp} {sae}] \
-    [list xmr_dlo p $wr $lr 1 6.6 {vddp drain_lo} {sae}] \
-] {{lo_n} {hi_n sae}} {{vddp} {lo_n drain_hi} {hi_n drain_lo}} {} {{n vddp 7.0}}]
-set yd $row_yd(sense_p)
-rect nwell 0.28 [expr {$track(sense_p,vddp,s) - 0.385}] 7.385 [expr {$yd + $wl/2.0 + 0.5}]
-# both wells are on VDDP and closer than the well spacing, so they are joined
-rect nwell 3.255 [expr {$yd + $wl/2.0 + 0.4}] 6.345 [expr {$track(write,vddp,s) - 0.3}]
-
-# sense amplifier, latch NMOS and tail
-lassign $size(sense_latch_n) wn ln
-set fn [expr {$wn / [lindex $size(sense_latch_n) 2]}]
-lassign $size(sense_tail) wt lt nt
-set ft [expr {$wt / $nt}]
-set top $bottom
-set bottom [row sense_n $top [list \
-    [list xmn_hi_a n $fn $ln 1 0.9 {drain_hi hi_n} {lo_n}] \
-    [list xmn_hi_b n $fn $ln 1 2.1 {hi_n drain_hi} {lo_n}] \
-    [list xmn_lo_a n $fn $ln 1 3.3 {drain_lo lo_n} {hi_n}] \
-    [list xmn_lo_b n $fn $ln 1 4.5 {lo_n drain_lo} {hi_n}] \
-    [list xmtail_a n $ft $lt 1 5.6 {tail vss}      {sae}] \
-    [list xmtail_b n $ft $lt 1 6.6 {vss tail}      {sae}] \
-] {{sae} {lo_n} {hi_n}} {{hi_n lo_n vss} {drain_lo tail} {drain_hi}} {} {{p vss 7.0}}]
-
-# output latch from kit cells
-set top $bottom
-set y0 [expr {$top - 5.75}]
-set kit {
-    tapvpwrvgnd_1 0.79 {}
-    inv_1         1.25 {0.445 hi_n 0.935 set}
-    inv_1         2.63 {0.445 lo_n 0.935 clear}
-    nor2_1        4.01 {0.23 q 0.69 qb 1.15 set}
-    nor2_1        5.39 {0.23 qb 0.69 q 1.15 clear}
-}
-set latch_tracks {set clear q qb hi_n lo_n}
-set index 0
-foreach net $latch_tracks { set latch_y($net) [expr {$y0 + 3.30 + 0.45 * $index}]; set latch_x($net) {}; incr index }
-set number 0
-foreach {cell x pins} $kit {
-    box 0 0 0 0
-    getcell sky130_fd_sc_hd__$cell child 0 0 parent [on_grid $x]um [on_grid $y0]um
-    identify xkit$number
-    incr number
-    foreach {offset net} $pins {
-        set px [expr {$x + $offset}]
-        set py [expr {$y0 + 1.19}]
-        mcon $px $py 0.17
-        via1 $px $py v
-        rect metal2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $latch_y($net)
-        via1 $px $latch_y($net) h
-        lappend latch_x($net) $px
-    }
-}
-foreach net $latch_tracks {
-    set xs $latch_x($net)
-    if {[info exists riser($net)]} {
-        lappend xs $riser($net)
-        lappend landing($net) $latch_y($net)
-        via1 $riser($net) $latch_y($net) h
-        via2 $riser($net) $latch_y($net)
-    }
-    set xs [lsort -real $xs]
-    rect metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$latch_y($net) - 0.13}] \
-        [expr {[lindex $xs end] + 0.16}] [expr {$latch_y($net) + 0.13}]
-}
-# VGND rail out to the VSS riser, VPWR meets its riser over the tap cell
-rect metal1 6.5 [expr {$y0 - 0.24}] [expr {$riser(vss) + 0.16}] [expr {$y0 + 0.24}]
-foreach {net y} [list vddp [expr {$y0 + 2.72}] vss $y0] {
-    via1 $riser($net) $y h
-    via2 $riser($net) $y
-    lappend landing($net) $y
-}
-set bottom [expr {$y0 - 0.44}]
-
-# cascode
-lassign $size(sense_cascode) wc lc nc
-set fc [expr {$wc / $nc}]
-set top $bottom
-set drain_gap 0.3
-set bottom [row cascode $top [list \
-    [list xmcas_a   n $fc $lc 1 1.0 {source tail} {vcas}] \
-    [list xmcas_b   n $fc $lc 1 2.0 {tail source} {vcas}] \
-] {{} {vcas} {}} {{} {source vss} {tail} {}} {} {{p vss 7.3}}]
-set drain_gap 0.5
-
-# input pair in common centroid, A B B A, with a dummy at each end
-lassign $size(sense_pair) wi li ni
-set fi [expr {$wi / $ni}]
-set half [expr {$li + 0.29}]
-set centre 3.535
-set dummy [expr {2 * $half + 0.145 + 0.27 + ($li + 0.58) / 2.0}]
-set top $bottom
-set bottom [row pair $top [list \
-    [list xdummy_l n $fi $li 1 [expr {$centre - $dummy}] {vss vss} {vss}] \
-    [list xmin     n $fi $li 4 $centre {drain_hi source drain_lo source drain_hi} {rbl refn refn rbl}] \
-    [list xdummy_r n $fi $li 1 [expr {$centre + $dummy}] {vss vss} {vss}] \
-] {{vss} {rbl} {refn}} {{vss} {drain_hi} {drain_lo} {source}} {} {{p vss 7.0}}]
 
 # dummy bit line and reference sampler
 lassign $size(dummy_line) wd ld nd
@@ -571,13 +513,122 @@ lassign $size(match_cap) wm lm nm
 set fm [expr {$wm / $nm}]
 foreach {name gates tracks} {
     cap_top    {vss rbl refn vss} {{vss} {rbl} {refn}}
-    cap_bottom {vss refn rbl vss} {{vss} {refn rbl}}
+    cap_bottom {vss refn rbl vss} {{vss} {refn} {rbl}}
 } {
     set top $bottom
     set bottom [row $name $top [list \
         [list x$name n $fm $lm 4 3.9 {vss vss vss vss vss} $gates] \
     ] $tracks {{vss}} {} {{p vss 7.0}}]
 }
+
+# cascode between the two tail switch fingers
+lassign $size(sense_cascode) wc lc nc
+set fc [expr {$wc / $nc}]
+lassign $size(sense_tail) wt lt nt
+set ft [expr {$wt / $nt}]
+set top $bottom
+set bottom [row cascode $top [list \
+    [list xmtail_a n $ft $lt 1 1.3 {vss tail}    {sae}] \
+    [list xmcas_a  n $fc $lc 1 2.3 {tail source} {vcas}] \
+    [list xmcas_b  n $fc $lc 1 3.3 {source tail} {vcas}] \
+    [list xmtail_b n $ft $lt 1 4.3 {tail vss}    {sae}] \
+] {{vcas} {sae}} {{vss} {tail} {source}} {} {{p vss 7.0}}]
+
+# input pair in common centroid, A B B A, with a dummy at each end
+lassign $size(sense_pair) wi li ni
+set fi [expr {$wi / $ni}]
+set half [expr {$li + 0.29}]
+set centre 3.535
+set dummy [expr {2 * $half + 0.145 + 0.27 + ($li + 0.58) / 2.0}]
+# The drain_lo tracks are stretched past their last stripe, so that
+# drain_lo carries as much wiring as drain_hi with its two outer stripes.
+set stretch(pair,drain_lo) [list [expr {$centre - $dummy}] [expr {$centre + $dummy}]]
+set stretch(sense_n,drain_lo) 1.1
+set stretch(sense_p,drain_lo) 0.6
+
+set top $bottom
+set bottom [row pair $top [list \
+    [list xdummy_l n $fi $li 1 [expr {$centre - $dummy}] {vss vss} {vss}] \
+    [list xmin     n $fi $li 4 $centre {drain_hi source drain_lo source drain_hi} {rbl refn refn rbl}] \
+    [list xdummy_r n $fi $li 1 [expr {$centre + $dummy}] {vss vss} {vss}] \
+] {{vss} {rbl} {refn}} {{vss} {source} {drain_lo} {drain_hi}} {} {{p vss 7.0}}]
+
+# sense amplifier, latch NMOS, the two sides mirrored
+lassign $size(sense_latch_n) wn ln
+set fn [expr {$wn / [lindex $size(sense_latch_n) 2]}]
+set top $bottom
+set drain_gap 0.3
+set bottom [row sense_n $top [list \
+    [list xmn_lo n $fn $ln 2 2.9  {drain_lo lo_n drain_lo} {hi_n hi_n}] \
+    [list xmn_hi n $fn $ln 2 4.74 {drain_hi hi_n drain_hi} {lo_n lo_n}] \
+] {{hi_n} {lo_n}} {{lo_n hi_n} {drain_lo drain_hi}}]
+set drain_gap 0.5
+
+# sense amplifier, PMOS
+lassign $size(sense_latch_p) wl ll
+lassign $size(sense_reset)   wr lr
+set top $bottom
+set bottom [row sense_p $top [list \
+    [list xmr_dlo p $wr $lr 1 0.9  {vddp drain_lo} {sae}] \
+    [list xmr_lo  p $wr $lr 1 1.9  {vddp lo_n}     {sae}] \
+    [list xmp_lo  p $wl $ll 1 3.1  {lo_n vddp}     {hi_n}] \
+    [list xmp_hi  p $wl $ll 1 4.54 {vddp hi_n}     {lo_n}] \
+    [list xmr_hi  p $wr $lr 1 5.74 {hi_n vddp}     {sae}] \
+    [list xmr_dhi p $wr $lr 1 6.74 {drain_hi vddp} {sae}] \
+] {{lo_n} {hi_n} {sae}} {{vddp} {drain_lo drain_hi} {lo_n hi_n}} {} {{n vddp 3.495}}]
+set yd $row_yd(sense_p)
+rect nwell 0.28 [expr {$track(sense_p,vddp,s) - 0.385}] 7.385 [expr {$yd + $wl/2.0 + 0.5}]
+
+# Output latch from kit cells. The amplifier outputs drop straight onto the
+# inverter inputs, which sit under their risers.
+set top $bottom
+set y0 [expr {$top - 4.85}]
+set kit {
+    nor2_1        1.075 {0.23 qb 0.69 q 1.15 clear}
+    inv_1         2.455 {0.445 lo_n 0.935 clear}
+    tapvpwrvgnd_1 3.835 {}
+    inv_1         4.295 {0.445 hi_n 0.935 set}
+    nor2_1        5.675 {0.23 q 0.69 qb 1.15 set}
+}
+set latch_tracks {set clear q qb}
+set index 0
+foreach net $latch_tracks { set latch_y($net) [expr {$y0 + 3.30 + 0.45 * $index}]; set latch_x($net) {}; incr index }
+set number 0
+foreach {cell x pins} $kit {
+    box 0 0 0 0
+    getcell sky130_fd_sc_hd__$cell child 0 0 parent [on_grid $x]um [on_grid $y0]um
+    identify xkit$number
+    incr number
+    foreach {offset net} $pins {
+        set px [expr {$x + $offset}]
+        set py [expr {$y0 + 1.19}]
+        mcon $px $py 0.17
+        via1 $px $py v
+        if {[info exists riser($net)]} {
+            if {abs($riser($net) - $px) > 0.001} { error "latch: $net pin at $px, riser at $riser($net)" }
+            via2 $px $py v
+            lappend landing($net) $py
+            continue
+        }
+        rect metal2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $latch_y($net)
+        via1 $px $latch_y($net) h
+        lappend latch_x($net) $px
+    }
+}
+foreach net $latch_tracks {
+    set xs [lsort -real $latch_x($net)]
+    rect metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$latch_y($net) - $track_half}] \
+        [expr {[lindex $xs end] + 0.16}] [expr {$latch_y($net) + $track_half}]
+}
+# VGND and VPWR meet their risers on the rails
+rect metal1 [expr {$riser(vddp) - 0.16}] [expr {$y0 + 2.48}] 1.2 [expr {$y0 + 2.96}]
+rect metal1 6.9 [expr {$y0 - 0.24}] [expr {$riser(vss) + 0.16}] [expr {$y0 + 0.24}]
+foreach {net y} [list vddp [expr {$y0 + 2.72}] vss $y0] {
+    via1 $riser($net) $y h
+    via2 $riser($net) $y
+    lappend landing($net) $y
+}
+set bottom [expr {$y0 - 0.44}]
 
 draw_risers
 if {[info exists conflicts]} { error "[join $conflicts \n]" }
@@ -587,8 +638,8 @@ if {[info exists conflicts]} { error "[join $conflicts \n]" }
 # ------------------------------------------------------------------------------
 
 set ports [list \
-    q     metal1 4.5 $latch_y(q) \
-    qb    metal1 5.2 $latch_y(qb)]
+    q     metal1 3.5 $latch_y(q) \
+    qb    metal1 3.5 $latch_y(qb)]
 for {set word 0} {$word < 16} {incr word} {
     lappend ports wwl$word metal1 1.0 [word_y $word $track(bitcell,wwl,g)]
 }
@@ -596,12 +647,12 @@ for {set word 0} {$word < 16} {incr word} {
     lappend ports rwl$word metal1 8.2 [word_y $word $track(bitcell,rwl,g)]
 }
 lappend ports \
-    wdata metal1 3.2  $track(write,wdata,g) \
-    pre_n metal1 4.0  $track(write,pre_n,g) \
-    sae   metal1 5.0  $track(sense_p,sae,g) \
-    vcas  metal1 1.5  $track(cascode,vcas,g) \
-    vref  metal1 6.02 $track(reference,vref,s) \
-    vddp  metal1 3.0  $track(write,vddp,s) \
+    wdata metal2 3.2  $track(write,wdata,g) \
+    pre_n metal2 4.0  $track(write,pre_n,g) \
+    sae   metal2 3.8  $track(sense_p,sae,g) \
+    vcas  metal2 2.8  $track(cascode,vcas,g) \
+    vref  metal2 6.02 $track(reference,vref,s) \
+    vddp  metal2 3.0  $track(write,vddp,s) \
     vdda  metal3 4.375 [word_y 0 1.0] \
     vdd   metal1 6.75 $row_yd(reference) \
     vss   metal3 2.33 [word_y 0 1.0]

@@ -10,13 +10,13 @@ The read column is drawn by layout/column.tcl in Magic from the kit's device gen
 1. Floorplan
 ------------
 
-The column is one strip, 8.64 um wide and 89.7 um tall. The 16 bitcells sit on top, word 0 next to the periphery, with a tap row above word 3 and another above word 11. The periphery rows follow below the array.
+The column is one strip, 8.64 um wide and 87.6 um tall. The 16 bitcells sit on top, word 0 next to the periphery, with a tap row above word 3 and another above word 11. The periphery rows follow below the array.
 
-Every row of devices has a gate channel above it and a source/drain channel below it, both of horizontal metal1 tracks, and nets whose spans do not overlap share a track. A metal2 stub drops from every pad to the track of its net. Nets that join rows run on vertical metal3 risers, 0.62 um apart where they share rows. Each riser is placed by hand where its landings clear the stubs of other nets by at least 0.395 um, and the script stops with a list of the conflicts when one does not. WBL, WBLB, RBL, VDDA and VSS cross the array on metal3 lines.
+Every row of devices has a gate channel above it and a source/drain channel below it, both of horizontal tracks, and nets whose spans do not overlap share a track. In the periphery the tracks are metal2 of minimum width (0.14 um), and a metal1 stub drops from every pad to the track of its net, where one via1 joins them. The generator's contact from each stripe to metal1 is placed at the end of the stripe nearest the tracks, so the stubs are short. Nets that join rows run on vertical metal3 risers, at least 0.63 um apart where they share rows, and a riser lands on a track with a via2 alone. The VSS riser runs at the right edge of the periphery, 1.4 um from the drain_hi riser, and the array's right VSS line joins it on the write row's VSS track. WBL, WBLB, RBL, VDDA and VSS cross the array on metal3 lines.
 
-In the bitcell the write wordline, the q gates, the qb gates and the read wordline follow each other along one gate track, and q and qb each have one drain track. Two metal2 jumpers in the gaps beside the VDDA well join the drain and gate tracks of q and qb. Neighbouring stripes of one net (VDDA, VSS and the read stack's middle node) are joined by metal1 bars.
+In the bitcell the write wordline, the q gates, the qb gates and the read wordline follow each other along one gate track of metal1, and q and qb each have one drain track. Two metal2 jumpers in the gaps beside the VDDA well join the drain and gate tracks of q and qb. Neighbouring stripes of one net (VDDA, VSS and the read stack's middle node) are joined by metal1 bars.
 
-The rows are listed below, from the array down.
+The periphery is ordered so that each inner net of the amplifier rises only through neighbouring rows. The rows are listed below, from the array down.
 
 =========================== ============================================================ ==========
 Row                         Devices                                                      Well
@@ -25,16 +25,19 @@ bitcell (16)                two write access devices, pull-down, two pull-ups,  
                             pull-down, read buffer, read access
 array tap (2)               p-taps on both sides of the VDDA well and one well tap       VDDA
 write                       write driver (xnt, xnb, xpb, xpt) and precharge (xmp)        VDDP
-sense_p                     latch PMOS (xmp_hi, xmp_lo) and four reset PMOS              VDDP
-sense_n                     latch NMOS (2 + 2 fingers) and tail switch (2 fingers)
-output latch                tapvpwrvgnd_1, two inv_1, two nor2_1                         VDDP
-cascode                     cascode (2 fingers)
-pair                        input pair in common centroid with two dummies
 reference                   dummy read stack (2 + 2 fingers) and the sampling PMOS       VDD
 cap_top, cap_bottom         matched MOS capacitors on RBL and REFN with dummies
+cascode                     tail switch finger, cascode (2 fingers), tail switch finger
+pair                        input pair in common centroid with two dummies
+sense_n                     latch NMOS, one device of two fingers for each side
+sense_p                     drain reset, output reset and latch PMOS of each side,       VDDP
+                            mirrored
+output latch                nor2_1, inv_1, tapvpwrvgnd_1, inv_1, nor2_1                  VDDP
 =========================== ============================================================ ==========
 
-The bitcell pull-ups sit in one n-well strip on VDDA that runs through the array. The precharge, write driver and amplifier PMOS share one VDDP well, the output latch's kit cells have their own VDDP well, and the sampling PMOS of ref_sample has its own well on VDD. Wells that are not joined are at least 1.27 um apart. The substrate is tied to VSS only, with a p-tap in every NMOS row of the periphery and on both sides of the VDDA well in every tap row of the array. The two tap rows keep every device of the array within the 15 um of the latch-up rule.
+The common source rises from the pair to the cascode row, and the tail stays inside that row. drain_hi and drain_lo rise from the pair through the latch NMOS to their reset devices, and hi_n and lo_n rise from the latch NMOS through the latch PMOS to the output latch. Each inverter of the output latch is placed with its input under the riser of its net, so hi_n and lo_n drop onto the input pins through a via stack and need no track in the latch. The two sides of the amplifier are mirrored about the middle of the latch, with lo_n at 2.9 um and hi_n at 4.74 um.
+
+The bitcell pull-ups sit in one n-well strip on VDDA that runs through the array. The precharge and write driver share one VDDP well, the amplifier PMOS have a second and the output latch's kit cells a third, and the sampling PMOS of ref_sample has its own well on VDD. Wells that are not joined are at least 1.27 um apart. The substrate is tied to VSS only, with a p-tap in every NMOS row of the periphery except sense_n and on both sides of the VDDA well in every tap row of the array. The two tap rows keep every device of the array within the 15 um of the latch-up rule, and sense_n, which has no tap of its own, lies within that distance of the pair row's tap.
 
 2. Matching
 -----------
@@ -50,6 +53,8 @@ cap_top    d, RBL, REFN, d
 cap_bottom d, REFN, RBL, d
 ========== =================
 
+The wiring of the two inputs and of the two sides of the latch is matched as well. RBL carries the array's metal3 line, so the REFN riser goes on up into the array between the VDDA and VSS lines as a dummy line, which ends at word 15. The pair gives drain_hi two outer stripes and drain_lo one middle stripe, so the drain_lo tracks of the pair, sense_n and sense_p rows are drawn longer than their stripes need. The dummy line's end and these lengths were set from the extracted column, and they must be set again when the wiring of RBL, REFN or the drains moves.
+
 3. Area and extraction
 ----------------------
 
@@ -58,16 +63,35 @@ The area and extraction figures of the sign-off run are given below.
 ============================================== ==================
 Figure                                         Value
 ============================================== ==================
-Column area (bounding box)                     775 um2
+Column area (bounding box)                     757 um2
 Array part with tap rows (8.64 x 39.4 um)      341 um2
-Periphery part (8.64 x 50.2 um)                434 um2
+Periphery part (8.64 x 48.2 um)                416 um2
 Bitcell (8.63 x 2.29 um)                       19.8 um2
 Plan budget                                    700 um2
-Extracted wiring capacitance                   221 fF
+Extracted wiring capacitance                   197 fF
 Devices matched by netgen                      205, 43 ports
 ============================================== ==================
 
-The column is 11 % over its plan budget. The bitcell's eight generator devices stand in one row, each with its own diffusion and contacts, which sets the width of the whole column. The periphery is nine rows of up to seven devices, and its tracks take about as much height as its devices. A bitcell with shared diffusion would be needed to reach the budget.
+The column is 8 % over its plan budget. The bitcell's eight generator devices stand in one row, each with its own diffusion and contacts, which sets the width of the whole column. The periphery is nine rows of up to six devices, and its tracks take about as much height as its devices. A bitcell with shared diffusion would be needed to reach the budget.
+
+The wiring capacitance of the amplifier's nets and of its inputs is listed in the following table. Each figure is the sum of every capacitor of build/extracted/column.spice that touches the net, from `signoff extract signoff/column.toml column`. The first floorplan is the one described in section 6, and the present one is the floorplan above.
+
+===================== ================ =============
+Net                   First floorplan  Present
+===================== ================ =============
+rbl                   21.5 fF          16.8 fF
+refn                  10.8 fF          16.7 fF
+xsense_drain_hi       12.0 fF          5.2 fF
+xsense_drain_lo       10.0 fF          5.2 fF
+hi_n                  9.7 fF           5.6 fF
+lo_n                  9.6 fF           5.8 fF
+xsense_tail           8.8 fF           3.1 fF
+xsense_source         8.0 fF           3.7 fF
+pre_n                 8.8 fF           2.8 fF
+sae                   4.9 fF           7.3 fF
+===================== ================ =============
+
+C_REFN is within 0.3 % of C_RBL, drain_lo equals drain_hi within 0.1 fF, and lo_n is within 4 % of hi_n. The tail and the common source are below 4 fF. drain_hi, drain_lo, hi_n and lo_n stay between 5.1 and 5.8 fF. About 1.6 fF of hi_n and of lo_n is the gate poly of the latch devices and the inverter outside their channels, and another 1.6 fF is the coupling between hi_n and lo_n. SAE gained wiring, because it now runs from the reset devices past the latch NMOS and the pair down to the tail switch.
 
 4. Column testbench
 -------------------
@@ -77,9 +101,9 @@ The column_alone bench precharges the extracted column, reads word 0 (held, agai
 ========================== ====== ====== ====== ====== ======
 Figure (extracted column)  tt     ss     ff     sf     fs
 ========================== ====== ====== ====== ====== ======
-RBL difference at SAE, mV  1685   1165   1941   1582   1042
-Held margin to REFN, mV    228    232    225    232    230
-Falling margin to REFN, mV 1408   900    1657   1303   782
+RBL difference at SAE, mV  1733   1267   1962   1602   1132
+Held margin to REFN, mV    232    236    230    236    234
+Falling margin to REFN, mV 1449   995    1669   1317   865
 Read errors                0      0      0      0      0
 ========================== ====== ====== ====== ====== ======
 
@@ -88,7 +112,7 @@ The row bitline_difference (at least 120 mV) is met at every corner. The planted
 5. Changing the amplifier or the output latch
 ---------------------------------------------
 
-The device sizes are in the table at the top of layout/column.tcl. A change of width, length or finger count in sense_amp.spice or dout_latch.spice is one edit there. A new device needs a place in the sense_p, sense_n, cascode or pair row and its nets in that row's track lists, and a new kit cell of the output latch needs an entry in the latch's cell list with its pin offsets. The script then reports any landing that no longer clears a stub, and `signoff extract signoff/column.toml column` checks the match in seconds.
+The device sizes are in the table at the top of layout/column.tcl. A change of width, length or finger count in sense_amp.spice or dout_latch.spice is one edit there. A new device needs a place in the sense_p, sense_n, cascode or pair row and its nets in that row's track lists, and a new kit cell of the output latch needs an entry in the latch's cell list with its pin offsets. The inverters must stay under the hi_n and lo_n risers, and the script stops if a pin and its riser part. It also reports tracks that meet and taps beside a stub, and `signoff extract signoff/column.toml column` checks the match in seconds. The summed capacitances of section 3 must then be read again, because the REFN dummy line and the drain_lo tracks are sized to them.
 
 6. Failures met
 ---------------
@@ -109,3 +133,7 @@ The failures met while drawing the column are listed below with their cause and 
 - The first layout passed at 1487 um2, with every riser in a corridor to the right of the devices, which made the periphery 13.6 um wide. The risers now run over the device rows.
 - With the taps moved out of the bitcell, the two VSS lines of the array met only through the substrate, which the LVS check refuses. A metal1 bar in every tap row joins them, and the right line comes down to the VSS track of the write row.
 - A landing next to a stub via of the same net put two via1 cuts 0.01 um apart. Such a landing now uses the stub's via.
+- The first floorplan that passed (775 um2) carried far more wiring on the amplifier's inner nets than the schematic's estimates, and the amplifier decided more slowly on the extracted column than on the schematic. Its rows ran write, sense_p, sense_n with the tail switch, output latch, cascode, pair, reference and capacitors. drain_hi, drain_lo and the tail therefore rose past the output latch and the cascode on metal3 risers 0.62 um apart, PRE_N ran down the whole periphery beside hi_n, every stripe carried metal1 over its full width, and every stub had a via1 at each end. RBL also carried twice the wiring of REFN. The rows were reordered as in section 1, the tail switch moved into the cascode row, each side of the latch NMOS became one device of two fingers, the periphery tracks became minimum-width metal2, and the REFN dummy line and the longer drain_lo tracks were added (section 2). The summed capacitances fell as listed in section 3.
+- Metal1 tracks of minimum width left a notch between two pads of one net less than 0.46 um apart. Such pads are joined at pad height in metal1 as well as in metal2.
+- A well tap 0.28 um from a via1 of its own net put two via1 cuts 0.02 um apart, and one 0.1 um away left a metal2 sliver. A tap now sits on a via of its net or at least 0.43 um from it, and the script checks this.
+- The PRE_N port label stayed where the write row's PRE_N track ended before its riser moved, so LVS found PRE_N in two pieces. The label is now placed on the track.
