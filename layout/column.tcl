@@ -163,6 +163,18 @@ set drain_gap   0.5
 set track_half  0.07
 set track_layer metal2
 
+# A pad's stub to its track: metal1 on metal2 tracks, else a via1 at the pad
+# (oriented by pad_via) and metal2 down to the track.
+proc stub {x pad_y track pad_via} {
+    if {$pad_via eq ""} {
+        rect metal1 [expr {$x - 0.07}] [expr {min($pad_y, $track)}] [expr {$x + 0.07}] [expr {max($pad_y, $track)}]
+    } else {
+        via1 $x $pad_y $pad_via
+        rect metal2 [expr {$x - 0.07}] [expr {min($pad_y, $track)}] [expr {$x + 0.07}] [expr {max($pad_y, $track)}]
+    }
+    via1 $x $track h
+}
+
 proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
     global track_pitch riser landing
     array set segments {}
@@ -205,12 +217,10 @@ proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
             if {![dict exists $span s,$net]} { error "$name: no drain track for $net" }
             set track [lindex [dict get $span s,$net] 0]
             if {$::track_layer eq "metal2"} {
-                rect metal1 [expr {$sx - 0.07}] $track [expr {$sx + 0.07}] $stripe_y
+                stub $sx $stripe_y $track {}
             } else {
-                via1 $sx $yd v
-                rect metal2 [expr {$sx - 0.07}] $track [expr {$sx + 0.07}] $yd
+                stub $sx $yd $track v
             }
-            via1 $sx $track h
             dict lappend span s,$net $sx
             lappend stubs [list $net $sx $track $stripe_y $track]
         }
@@ -218,12 +228,10 @@ proc row {name top devices gate drain {stacked {}} {taps {}} {skipped {}}} {
             if {![dict exists $span g,$net]} { error "$name: no gate track for $net" }
             set track [lindex [dict get $span g,$net] 0]
             if {$::track_layer eq "metal2"} {
-                rect metal1 [expr {$gx - 0.07}] $gate_y [expr {$gx + 0.07}] $track
+                stub $gx $gate_y $track {}
             } else {
-                via1 $gx $gate_y h
-                rect metal2 [expr {$gx - 0.07}] $gate_y [expr {$gx + 0.07}] $track
+                stub $gx $gate_y $track h
             }
-            via1 $gx $track h
             dict lappend span g,$net $gx
             lappend stubs [list $net $gx $gate_y $track $track]
         }
