@@ -361,8 +361,8 @@ by the second review of the guard.
      - medium
      - The ISO gate replaces the clock buffer's first stage, so no stage is
        added. CLK to the periphery clock is 183 ps at ss and 103 ps at ff.
-       The datasheet states a hold time of 0.5 ns, and the macro bench
-       changes every input 0.5 ns after the CLK edge at every corner.
+       The hold time to be stated is 0.5 ns, and the macro bench changes
+       every input 0.5 ns after the CLK edge at every corner.
      - macro bench at all five corners; top_control block testbench
    * - 38
      - The discharging side against REFN had no budget.
@@ -441,10 +441,11 @@ Each has a design note with its cause and fix.
    * - At the default tolerance the whole sign-off needed about 280 CPU
        minutes, against 200 for CI.
      - high
-     - Shorter retention sleep, bypass in the column and macro decks, inputs
-       with the falling clock edge, saved vectors only. Two clean-clone CI
-       runs took 222 and 191 CPU minutes and 35 and 30 minutes on 8 cores,
-       so the budget is met only at its edge, which stays open.
+     - Shorter retention sleep, bypass in the column and macro decks, saved
+       vectors only, and the column's 15 load amplifiers drawn as one of
+       15-finger devices. With the drawn column and the guard a clean-clone
+       CI run took 34.2 minutes and about 203 CPU minutes, so the budget is
+       missed and stays open.
      - CPU and memory table in README; design note on the sign-off CPU budget
    * - On the first drawn column the amplifier decided about twice as slowly
        as on the schematic (held read 1.80 against 1.00 ns at tt, latch
@@ -494,3 +495,14 @@ Each has a design note with its cause and fix.
        1.4 to 1.6 times the CPU, which the CI budget cannot carry, so it is
        not applied and the disagreement stays open.
      - convergence target; design note on the time step at the sense edge
+   * - In the column's mismatch samples at ss the discharging margin fell to
+       75 mV (sample 3) against the plan's 150 mV, on the drawn column. SAE
+       fired from 32.48 to 34.20 ns after the same edge across the ten
+       samples, because the SAE delay's current sink and mirror are
+       minimum-length devices whose mismatch moves the ramp current.
+     - high
+     - Not fixed yet. The sink and mirror devices of sae_delay and the bias
+       diode they copy need a larger gate area at the same ratio, and the
+       ramp capacitance retuned to the same typical delay. Every read of every
+       sample is still correct.
+     - column bench, fall_margin_mv in every sample

@@ -19,3 +19,5 @@ The following changes were made, each measured at tt.
 Time steps were left alone. A 1 ns or 2 ns largest step cut the column's iterations by only 5 to 7 %, because the idle part of a cycle converges in two iterations, and Gear integration took 50 % more time points.
 
 The whole sign-off now takes 188 CPU minutes with six jobs. With eight jobs each run takes more CPU. Two clean-clone CI runs of the same benches took 222 CPU minutes and 35 minutes on 8 cores, then 191 CPU minutes and 30 minutes, so the budget is met only at its edge. The three retention runs start only after the 55 column runs and then take 8 to 9 minutes by themselves, so they set the end of the run. The column bench, at 60 runs, is the place to cut next.
+
+With the drawn column, the output latch with equal loads and the guard, one clean-clone CI run took 34.2 minutes on 8 cores and about 203 CPU minutes, over the budget again. Its macro runs took 799 to 872 CPU-s against about 560 before. The extracted capacitors are not the main cause, because the column deck cut to 11 cycles took 22.3 CPU-s with them and 21.5 CPU-s without any of them. The macro inputs now change at the hold time after the rising edge, which costs about 8 % (777 against 717 CPU-s at tt), and the macro starts its accesses two edges later, after READY. The column deck now loads the shared nodes with the other 15 amplifiers drawn as one amplifier of 15-finger devices (the kit's models bin each finger, so a 60 um device in 15 fingers draws exactly 15 times the current of a 4 um one), which cut a column run from 117 to 100 CPU-s with every figure within 1.5 %. The rest of the rise in the macro run has not been traced, and the budget stays open.

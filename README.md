@@ -12,7 +12,7 @@ The blocks and their supplies are shown below.
    --> wake_seq --HDR_N--> header --> VDDP
          |  ISO, PERI_RST, BIAS_EN, BOOST
          +--> READY
- CLK --> control (clock buffer on VDDP) --RWLEN, WWLEN--> row_decoder --RWL[15:0], WWL[15:0]--> column x16 --> iso_out x16 --> DOUT[15:0]
+ CLK --> control (ISO-gated clock buffer) --RWLEN, WWLEN--> row_decoder --RWL[15:0], WWL[15:0]--> column x16 --> iso_out x16 --> DOUT[15:0]
  EN, WE, ADDR, DIN --> |  PRE_N, WD[15:0]                 (16 bitcells, precharge, ref_sample,
                        +--> sae_delay --SAE--------------> write_driver, sense_amp, dout_latch)
  IBIAS --> bias --VCAS--> sense_amp x16, sae_delay
@@ -21,67 +21,104 @@ The blocks and their supplies are shown below.
 
 ## 2. Results
 
-All figures come from the schematic: every block as transistors with estimated wire loads, and no layout yet. The column is not drawn, so no figure comes from an extracted layout.
+The figures of sections 2.1 to 2.3 and 2.6 come from one clean-clone run of `.ci/run` (fresh clone, empty HOME) on commit 7205d92, which ran pytest (66 passed) and then `signoff run` on signoff/wakesram.toml and signoff/column.toml. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The macro, column and retention benches simulate the drawn column from its extraction (capacitance only) and every other block from its schematic, so their figures come from the extracted column. The sense_offset bench and the block testbenches simulate schematics only. The commit after it changes only documents and one procedure of the layout script, after which the column's extraction was compared and found identical.
 
 ### 2.1 Sign-off rows
 
-The rows of the specification, as judged by `signoff run signoff/wakesram.toml -j 6` in the work tree on the benches and circuits of commit 466dc33, are listed in the following table. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The last line of that run was SIGNOFF OPEN, because every row that failed is a part not built yet and stands on the pending list. Nothing is signed off.
+The rows of the specification are listed in the following table. The last line for signoff/wakesram.toml was SIGNOFF OPEN, because every row that failed is a part not built yet and stands on the pending list, and signoff/column.toml ended in SIGNOFF PASS. Nothing of the macro is signed off.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | function_tt, bit errors at tt | 0 | 0 | tt | met |
 | function, bit errors | 0 | 0 | every corner | met |
 | function_mismatch, bit errors of one column, 10 samples a corner | 0 | 0 | all 50 samples | met |
-| access_time | <= 6 ns | 4.75 ns | ss | met |
-| bitline_difference | >= 120 mV | 1417 mV | fs | met |
-| sense_offset_sigma, 30 samples | <= 8 mV | 6.63 mV | tt | met |
-| wake_up | <= 80 ns | 59.8 ns | ss, 0 C | met |
-| sleep_current | <= 6 uA | 1.73 uA | ff | met |
-| sleep_current_stretch (stretch) | <= 2 uA | 1.73 uA | ff | met |
-| read_energy | <= 12 pJ | 7.72 pJ | tt | met |
+| access_time | <= 6 ns | 5.74 ns | sf | met |
+| bitline_difference | >= 120 mV | 1130 mV | fs | met |
+| sense_offset_sigma, 30 samples | <= 8 mV | 4.76 mV | tt | met |
+| wake_up | <= 80 ns | 60.7 ns | ss, 0 C | met |
+| sleep_current | <= 6 uA | 0.87 uA | ff | met |
+| sleep_current_stretch (stretch) | <= 2 uA | 0.87 uA | ff | met |
+| read_energy | <= 12 pJ | 9.72 pJ | tt | met |
 | model_swing | <= 10 % | no bench | | pending, model not built |
 | model_error_rate (stretch) | < 1e-9 | no bench | | not measured, model not built |
 | sequencer rows (5) | | no bench | | pending, not built |
 
-The planted fault (tests/faults/read_buffer_gate.patch) was caught by bitline_difference in the same run. The run also noted that the sense_offset bench reached some of its operating points only through ngspice's transient fallback. The cause is the amplifier's common source and tail, which float while the tail switch is off. Nominal `signoff sim` runs at tt with those nodes set by .ic needed no fallback, and gave +4.1 mV with the output latch's output low and -5.9 mV with it high. The held data therefore shifts the amplifier by about 10 mV, and the 30 samples of the row mix both start-up states. The case is entered in the design review table.
+The planted circuit fault (tests/faults/read_enable_gate.patch, the read wordline enable gated by WR) was caught by bitline_difference at every corner, and the planted layout fault by LVS.
 
 ### 2.2 Bench figures by corner
 
-The figures of the four sign-off benches in the same run are listed below. Errors are wrong bits over all reads. The held and discharging margins are the RBL level against REFN at SAE, and the mismatch lines give the worst of the 10 samples at each corner.
+The figures of the sign-off benches in the same run are listed below. Errors are wrong bits over all reads. The held and discharging margins are the RBL level against REFN at SAE, and the sample lines give the worst of the 10 mismatch samples at each corner.
 
 | Figure (bench) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Bit errors (macro) | 0 | 0 | 0 | 0 | 0 |
-| Access time, ns (macro) | 3.90 | 4.75 | 3.42 | 4.65 | 3.95 |
-| Read energy, pJ (macro) | 7.72 | 6.06 | 10.63 | 5.95 | 6.52 |
-| SAE delay from CLK, ns (macro) | 2.79 | 3.26 | 2.63 | 2.99 | 2.85 |
-| WLEN margin after predecode, ns (macro) | 0.413 | 0.615 | 0.305 | 0.471 | 0.539 |
+| Access time, ns (macro) | 4.52 | 5.67 | 3.99 | 5.74 | 4.93 |
+| Read energy, pJ (macro) | 9.72 | 7.61 | 13.07 | 7.52 | 8.13 |
+| SAE delay from CLK, ns (macro) | 2.88 | 3.36 | 2.70 | 3.10 | 2.92 |
+| WLEN margin after predecode, ns (macro) | 0.415 | 0.664 | 0.318 | 0.516 | 0.534 |
 | Bit errors, nominal (column) | 0 | 0 | 0 | 0 | 0 |
-| RBL difference at SAE, mV (column) | 1807 | 1516 | 1949 | 1624 | 1417 |
-| Held margin, mV (column) | 243 | 242 | 218 | 246 | 246 |
-| Discharging margin, mV (column) | 1539 | 1257 | 1709 | 1354 | 1162 |
-| Differential kick, mV (column) | 53 | 58 | 37 | 63 | 60 |
+| RBL difference at SAE, mV (column) | 1797 | 1244 | 1958 | 1615 | 1130 |
+| Held margin, mV (column) | 230 | 232 | 214 | 234 | 233 |
+| Discharging margin, mV (column) | 1497 | 973 | 1667 | 1332 | 860 |
+| Differential kick, mV (column) | 30 | 31 | 31 | 31 | 30 |
 | Bit errors, 10 samples (column) | 0 | 0 | 0 | 0 | 0 |
-| Least RBL difference, mV (column samples) | 1750 | 667 | 1932 | 1487 | 876 |
-| Least held margin, mV (column samples) | 218 | 236 | 210 | 225 | 228 |
-| Least discharging margin, mV (column samples) | 1477 | 411 | 1680 | 1216 | 616 |
-| Largest differential kick, mV (column samples) | 70 | 70 | 55 | 73 | 71 |
+| Least RBL difference, mV (column samples) | 1375 | 317 | 1911 | 947 | 482 |
+| Least held margin, mV (column samples) | 216 | 231 | 213 | 231 | 231 |
+| Least discharging margin, mV (column samples) | 1098 | 75 | 1600 | 680 | 235 |
+| Largest differential kick, mV (column samples) | 50 | 41 | 54 | 45 | 40 |
 
-The retention bench runs where its rows ask, and its figures are listed in the next table. Sleep current is averaged over the last 0.2 us before the second release, four clock cycles after the header has turned off, so it still holds some of the settling that follows the header's turn-off. A 0.5 us window three cycles later gave 1.05 uA at ff in an earlier deck.
+The retention bench runs where its rows ask, and its figures are listed in the next table. Sleep current is averaged over the last 0.2 us before the second release. VCAS settling is the time from BIAS_EN to VCAS staying within 10 mV of its value just before the next SAE.
 
 | Figure (retention) | ss, 0 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|
 | Bit errors | 0 | 0 | 0 |
-| Wake-up, ns | 59.8 | 59.6 | 58.5 |
-| Sleep current, uA | 0.76 | 1.01 | 1.73 |
-| VCAS settling after BIAS_EN, ns | 11.0 | 19.9 | 42.0 |
-| VDDP at the first release, mV | 0.9 | 0.8 | 1.1 |
+| Wake-up, ns | 60.7 | 60.6 | 59.2 |
+| Sleep current, uA | 0.33 | 0.35 | 0.87 |
+| VCAS settling after BIAS_EN, ns | 10.4 | 19.8 | 32.8 |
+| VDDP at the first release, mV | -0.1 | -0.1 | 0.0 |
 
-The sense_offset bench gave a sigma of 6.63 mV and a mean of -4.24 mV from 30 samples at tt. The plan's budgets hold for the access time (4.8 ns), the WLEN margin (0.2 ns), both margins against REFN in every mismatch sample (150 mV) and the VCAS settling at ss (20 ns). The differential kick (15 mV) and the offset sigma (6 mV) are over their plan budgets.
+The sense_offset bench gave a sigma of 4.76 mV and a mean of -2.02 mV from 30 samples at tt. Outside sign-off, 30 samples each gave 4.61 mV at ss and 5.13 mV at ff (schematic, `signoff sim ... sense_offset --samples 30`). The output latch's state moves the nominal offset by less than 0.1 mV at tt, ss and ff.
 
-### 2.3 Convergence
+The plan's budgets hold for the offset sigma (6 mV), the WLEN margin (0.2 ns), the held margin in every sample (150 mV), the VCAS settling at ss (20 ns) and the guard (section 2.4). They are missed for the access time (4.8 ns, 5.74 ns at sf), the read energy (8 pJ at tt, 9.72 pJ), the VCAS kick (30 mV, section 2.7) and the discharging margin in the mismatch samples (150 mV, 75 mV in sample 3 at ss). The drawn column's sense nodes slowed the amplifier and added switched capacitance, which costs the access time and the energy. The discharging margin follows the spread of the SAE delay between samples: at ss, SAE fired from 32.48 ns (sample 3) to 34.20 ns (sample 8) after the same edge, because the delay's current sink and mirror are minimum-length devices. At ff the read energy is 13.07 pJ, over the 12 pJ that the specification sets at tt only. These misses are entered in the design review table. Every read of every sample was still correct.
 
-`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. The column figures of that run on commit 466dc33 are listed below. The macro's reference run, which needs about two hours on one core, has not been completed. In its place the macro deck of the same commit was run once at tt with reltol=1e-4, the default step and no bypass (ngspice directly under sign-off's start-up file, 1,553 CPU-s), which on the column agreed with the reference within 0.3 %. Its figures are listed after the column's.
+### 2.3 Column layout
+
+The read column is drawn by layout/column.tcl in Magic from the kit's device generators and the kit's own cells for the output latch, as described in the design note on the column layout. It is one strip with the 16 bitcells on top and the periphery rows below, the input pair in common centroid (A B B A with a dummy at each end) and the matched RBL and REFN capacitors in a cross-coupled quad with dummies. A dummy metal3 line beside the array gives REFN the wiring of RBL. The layout is shown below (doc/column_layout.png, drawn by scripts/plot_layout.py).
+
+![Read column layout](doc/column_layout.png)
+
+`signoff run signoff/column.toml` in the same CI run judged it as listed in the next table.
+
+| Check (column.toml) | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's rules | 0 errors |
+| LVS by netgen against spice/column.spice | match, 43 ports |
+| Extraction | capacitance only, 197 fF of wiring |
+| Area | 756.8 um2 (8.64 um wide), plan budget 700 um2 |
+| bitline_difference on the column alone, worst of five corners | 1132 mV at fs (at least 120) |
+| Planted layout fault | caught by LVS |
+| Last line | SIGNOFF PASS |
+
+The macro, column and retention benches of section 2.1 simulate this extraction (capacitance only) for every column, with every other block on the schematic. The column's own row runs on benches/column_alone.sp, which drives the extracted column from kit buffers and a bench copy of the bias diode. The planted layout fault (tests/faults/pair_finger_gate.patch, the fourth finger of the input pair with its gate on REFN) was caught by LVS in the same run. The column is 8 % over the plan's 700 um2, because each of the bitcell's eight devices has its own diffusion.
+
+### 2.4 Guard during the wake ramp
+
+While ISO is high the periphery must not act, whatever VDDP does. Always-on 4 um NMOS pull-downs hold RWLEN and WWLEN low, the first stage of the periphery clock buffer is an always-on nand2_4 gated by ISO, the RD and WR reset sits on VDD, the replica flops are reset by PERI_RST and every wordline has a 1 um clamp on ISO. The seq_ramp block testbench holds the real sequencer, header, control, row decoder and four columns, and lets HDR_N fall 0.85 ns (ss) or 0.43 ns (ff) after a rising CLK edge, so VDDP ramps while CLK is high. Its figures from the block run of section 2.7 are listed below.
+
+| Figure (seq_ramp, schematic) | ss 0 C, cold | ss 0 C, warm | ff 85 C, cold | ff 85 C, warm | Limit |
+|---|---|---|---|---|---|
+| VDDP at the start, V | 0 | 0.70 | 0 | 0.70 | |
+| Highest wordline while ISO is high, mV | 6.7 | 3.6 | 9.2 | 3.8 | 50 |
+| Highest RWLEN, mV | 10.0 | 7.4 | 17.8 | 9.6 | |
+| Highest periphery clock, % of VDDP | 2.2 | 1.2 | 2.4 | 1.5 | 10 |
+| Flops clocked by the ramp | 0 | 0 | 0 | 0 | 0 |
+| Cells changed | 0 | 0 | 0 | 0 | 0 |
+
+On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock to VDDP, and clocked 48 flops. CLK reaches the periphery clock 183 ps after it at ss (103 ps at ff), 48 ps sooner than through the first build's clkbuf_8, so the input hold time to be stated in the datasheet is 0.5 ns, and the macro bench changes every input 0.5 ns after each rising edge at every corner. The sequencer releases RESET_N through two flops on its gated clock, held open until the release has passed, and a state that is not one-hot drops READY and returns to ISOLATED. The seq_reset block testbench released RESET_N at 21 points from -0.99 to +1.01 ns around a CLK edge at every corner and crossing, and every state stayed one-hot. The Icarus testbench forces all 12 states that are not one-hot and releases a reset with SLEEP high, and four mutant designs must fail it. The retention bench starts with RESET_N released while SLEEP is high.
+
+### 2.5 Convergence
+
+`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. It was last run on commit 466dc33, before the column was drawn. The macro's reference run, which needs about two hours on one core, has not been completed. In its place the macro deck of the same commit was run once at tt with reltol=1e-4, the default step and no bypass (ngspice directly under sign-off's start-up file, 1,553 CPU-s). The figures are listed below.
 
 | Figure (column, tt) | Sign-off | Reference | Difference | Agrees |
 |---|---|---|---|---|
@@ -99,61 +136,112 @@ The sense_offset bench gave a sigma of 6.63 mV and a mean of -4.24 mV from 30 sa
 | SAE delay, ns | 2.788 | 2.780 | +8 ps | yes |
 | WLEN margin, ns | 0.413 | 0.368 | +44 ps | no |
 
-The kick is a small difference of two swings on floating nodes and is the figure that the default tolerance moves most. The held margin misses the 2 % bound by a hair. At the sign-off settings the macro's access time comes out 32 ps early and its WLEN margin 44 ps wide, which matters little against 6 ns and the plan's 0.2 ns, but is outside the 20 ps that the convergence target allows. The kick, the held margin and these two times are the figures to bring into agreement. Two more column runs at tt on the same deck, made with ngspice directly under sign-off's start-up file and without bypass, show which setting matters. With reltol=1e-4 and the default step the kick was 75.5 mV and the held margin 248.3 mV, in 398 CPU-s, and with a 50 ps largest step at the default tolerance they were 75.4 and 248.3 mV, in 447 CPU-s. Either setting alone brings every column figure within 0.3 % of the reference, at about 3.5 times the CPU of a sign-off column run.
+Four figures disagree, and every row figure and bit agrees. The cause is one time step that spans the whole rise of SAE at the default truncation tolerance, which the design note on the time step at the sense edge shows. Device bypass is not the cause (without it the column figures move by less than 0.6 %). A truncation tolerance of 2 with a 2 ns print step brings every column figure within 0.3 % of the reference (the kick within 2.8 %) and the macro's times within 6 ps, at 1.4 times the CPU of the column deck and 1.6 times that of the macro deck. That would take the sign-off to about 270 CPU minutes, so sign-off stays at the default, and the disagreement stays open. The convergence target has not been run on the drawn column.
 
-### 2.4 CPU time and memory
+### 2.6 CPU time and memory
 
-Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 15 s during the sign-off run above, so each time is short by up to 15 s. The whole run took 11,273 CPU-s (188 CPU minutes) and 36 minutes on 8 cores, with six jobs and the two convergence runs beside it. An earlier whole run, with bypass in every bench and eight jobs and nothing beside it, took 30 minutes and 193 CPU minutes.
+Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 10 s during the CI run of section 2.1, so each time is short by up to 10 s. The whole of `.ci/run` took 34.2 minutes (2,049 s) on 8 cores and about 203 CPU minutes summed over its simulations. That misses the budget of 30 minutes and 200 CPU minutes, which stays open. The runs are listed below.
 
 | Bench | Runs | CPU of one run, s | CPU in all, s | Peak memory of one run |
 |---|---|---|---|---|
-| macro | 5 | 516 to 606 | 2,834 | 3.44 GB |
-| column | 55 (nominal and samples) | 78 to 139, mean 106 | 5,829 | 1.02 GB |
-| column, planted fault | 5 | 97 to 112 | 515 | 1.02 GB |
-| retention | 3 | 427 to 473 | 1,330 | 3.44 GB |
-| sense_offset | 30 | about 14 (one `signoff sim` run at tt) | about 420 | 0.18 GB |
+| macro | 5 | 799 to 872 | 4,172 | 3.79 GB |
+| column (nominal and samples) | 55 | 79 to 127, mean 107 | 5,865 | 0.91 GB |
+| column, planted fault | 5 | 91 to 101 | 467 | 0.91 GB |
+| retention | 3 | 514 to 592 | 1,658 | 3.79 GB |
+| sense_offset | 30 | about 3.5 (sampled runs 0 to 4) | about 105 | 0.19 GB |
+| column_alone (column.toml, with its fault) | 10 | about 5.5 | about 55 | 0.20 GB |
 
-The whole of `.ci/run` was run twice in a clean clone with eight jobs and nothing beside it, and gave the same figures as the run above both times. On commit 8c9bc9d it took 34.8 minutes and 13,315 CPU-s (222 CPU minutes), over the CI budget of 30 minutes on 8 cores and 200 CPU minutes. On commit fc3efe9, whose benches and circuits are the same, it took 29.8 minutes and 11,478 CPU-s (191 CPU minutes), just inside it. The sign-off therefore sits at the edge of the budget, and the spread between runs of the same work is wider than the margin. Eight runs side by side each take 15 to 30 % more CPU than six (a column run 112 to 169 s, a macro run 580 to 679 s, a retention run 495 to 547 s of wall time there), and the three retention runs start only after the 55 column runs and set the end of the run. On a machine with 2 cores the sign-off is estimated at about 190 CPU minutes (the six-job run above took 188), or about 95 minutes, which is close to CI's 120-minute limit. The five macro runs and the three retention runs hold 3.44 GB each, and of eight jobs at most five are macro-size at once.
+The macro run rose from about 560 to 830 CPU-s with the drawn column, the new output latch and the guard. The extracted capacitors are not the main cause: the column testbench cut to 11 cycles took 22.3 CPU-s with them and 21.5 CPU-s with every one of them removed. The inputs at the hold time cost about 8 % more than inputs at the falling edge (777 against 717 CPU-s at tt). The column testbench loads VCAS, VREF and SAE with the other 15 amplifiers drawn as one amplifier of 15-finger devices, which cut its CPU by 15 % with every figure within 1.5 % of 15 separate amplifiers. A truncation tolerance that would bring the convergence target into agreement costs 1.4 to 1.6 times as much (section 2.5). The five macro runs and the three retention runs hold 3.8 GB each, and of eight jobs at most five are macro-size at once.
 
-### 2.5 Block testbenches
+### 2.7 Block testbenches
 
-The block testbenches hold one block or a small group with its real loads. Their figures below come from `make blocks CORNER=tt` (and ss, ff, sf, fs) on the circuits of commit c17c96a, on the schematic. The budgets are the plan's own, not rows of the specification. A dash marks a figure that the run printed only in its truncated summary line and that was not read.
+The block testbenches hold one block or a small group with its real loads, on the schematic (the drawn column is not in them). Their figures below come from `make crossings CROSSINGS="tt ss ff sf fs"` on the circuits of commit 6376e4f, which runs every block testbench once at each sign-off corner. The budgets are the plan's own, not rows of the specification.
 
 | Figure (testbench) | tt | ss | ff | sf | fs | Budget |
 |---|---|---|---|---|---|---|
-| Cell read current, uA (array_read) | 108 | 64.6 | 153 | 107 | 60.3 | >= 25 at ss |
-| Cell hold leakage, nA (array_leak) | 0.009 | 0.006 | 0.28 | 0.006 | 0.48 | <= 8 at ff |
-| Array of 256 cells, uA (array_leak) | 0.002 | 0.002 | 0.072 | 0.001 | 0.123 | <= 2 at ff |
+| Cell read current, uA (array_read) | 108.4 | 64.6 | 153.3 | 107.1 | 60.3 | >= 25 at ss |
+| Cell hold leakage, nA (array_leak) | 0.00889 | 0.00589 | 0.28 | 0.00576 | 0.479 | <= 8 at ff |
+| Array of 256 cells, uA (array_leak) | 0.00228 | 0.00151 | 0.0716 | 0.00148 | 0.123 | <= 2 at ff |
 | Cell write, ns (array_write) | 0.040 | 0.056 | 0.030 | 0.041 | 0.064 | <= 3 at sf |
 | RBL precharge from 0 V, ns (array_precharge) | 0.29 | 0.43 | 0.22 | 0.40 | 0.31 | <= 5 at ss |
-| Read wordline rise, ns (array_wordline) | - | 0.117 | 0.085 | 0.112 | 0.114 | <= 0.6 at ss |
-| Decision on 60 mV, ns (sense_decision) | 0.55 | 0.56 | 0.51 | 0.64 | 0.57 | <= 0.5 at ss |
+| Wordline rise, ns (array_wordline) | 0.114 | 0.132 | 0.093 | 0.123 | 0.131 | <= 0.6 at ss |
+| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.55 | 0.56 | 0.50 | 0.63 | 0.57 | <= 0.5 at ss |
 | C_REFN against C_RBL, % (sense_refcap) | -8.0 | -3.0 | -7.2 | -2.7 | -1.5 | within 10 |
 | Differential kick at release, mV (sense_refcap) | 7.5 | 10.4 | -7.7 | 9.4 | 9.1 | <= 15 |
-| VCAS kick of 16 amplifiers, mV (sense_bias) | 90 | 83 | 103 | 75 | 96 | <= 30 |
-| VCAS error 20 ns after wake, mV (sense_bias) | 38 | 9.8 | 77 | 15.5 | 18.4 | <= 10 at ss |
+| VCAS kick of 16 amplifiers, mV (sense_bias) | 90 | 83 | 103 | 74 | 96 | <= 30 |
+| Decision with 16 amplifiers, ns (sense_bias) | 0.89 | 0.94 | 0.77 | 1.11 | 0.86 |  |
+| VCAS error 20 ns after wake, mV (sense_bias) | 38.0 | 9.8 | 77.2 | 15.5 | 18.4 | <= 10 at ss |
 | SAE delay from the buffered clock, ns (sense_delay) | 2.60 | 2.98 | 2.47 | 2.73 | 2.69 | within 20 % of tt |
-| WLEN margin after predecode, ns (top_control) | 0.35 | - | 0.28 | - | 0.52 | >= 0.2 |
-| Output latch set, ns (top_output) | 0.39 | 0.64 | 0.29 | 0.59 | 0.43 | |
-| VDDP to 95 % after HDR_N, ns (seq_wake) | 2.2 | 3.1 | 1.7 | 2.5 | 2.8 | <= 20 at ss |
-| Sequencer and header asleep, CLK running, uA (seq_wake) | 0.35 | 0.31 | 0.40 | 0.31 | 0.33 | <= 1.5 at ff |
+| WLEN margin after predecode, ns (top_control) | 0.39 | 0.59 | 0.28 | 0.43 | 0.50 | >= 0.2 |
+| Output latch set, ns (top_output) | 0.34 | 0.56 | 0.26 | 0.54 | 0.37 |  |
+| VDDP to 95 % after HDR_N, ns (seq_wake) | 2.2 | 3.0 | 1.7 | 2.5 | 2.8 | <= 20 at ss |
+| Sequencer and header asleep, uA (seq_wake) | 0.35 | 0.31 | 0.40 | 0.31 | 0.33 | <= 1.5 at ff |
 | Header drop at 1 mA, mV (seq_header) | 6.6 | 8.4 | 5.8 | 8.6 | 7.3 | <= 10 |
-| Header off current, uA (seq_header) | 0.00006 | 0.00002 | 0.0037 | 0.00003 | 0.0032 | <= 0.5 at ff |
+| Header off current, uA (seq_header) | 5.7e-05 | 2.2e-05 | 0.0037 | 2.6e-05 | 0.0032 | <= 0.5 at ff |
+| Highest wordline in the cold ramp, mV (seq_ramp) | 7.5 | 6.7 | 9.2 | 5.5 | 8.8 | <= 50 |
+| Highest wordline in the warm ramp, mV (seq_ramp) | 3.6 | 3.6 | 3.8 | 3.3 | 2.9 | <= 50 |
+| Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.2 | 2.2 | 2.4 | 1.9 | 2.3 | <= 10 |
+| Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.3 | 1.2 | 1.5 | 1.0 | 1.3 | <= 10 |
+| Reset releases not one-hot, of 21 (seq_reset) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Three budgets of the plan are missed. The cascode on the tail switch, which the specification names, pulls VCAS by 75 to 103 mV when 16 amplifiers fire and stretches the decision to 0.51 to 0.64 ns. The kick recovers long before the next SAE, and the access time stays well inside its limit (section 2.1). The wake boost leaves VCAS 38 to 77 mV high at tt and ff 20 ns after wake, so the first read after a wake runs with a faster SAE, and the retention bench reads every word correctly after it. These misses are entered in the design review table.
+Four budgets of the plan are missed. The cascode on the tail switch pulls VCAS by 74 to 103 mV when 16 amplifiers fire, which stretches the decision to 0.77 to 1.11 ns, and the two-amplifier decision at ss takes 0.56 ns against 0.5 ns. Three attempts to cut the kick are recorded in the design note on the VCAS kick. The wake boost leaves VCAS 15 to 77 mV high 20 ns after wake at every corner but ss, where the budget applies, so the first read after a wake runs with a slightly faster SAE, and the retention bench reads every word correctly after it.
+
+### 2.8 Crossings
+
+Before the corners were counted as closed, every block testbench was run once at the crossings of process, supply, temperature and passives that the five sign-off corners leave out, with `make crossings` on the circuits of commit 6376e4f. The crossings are listed in the next table.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | 0 C | high |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_hot_lv | ff | 1.62 V | 85 C | low |
+| ff_cold | ff | 1.98 V | 0 C | low |
+| ss_rc_low | ss | 1.62 V | 0 C | low |
+| ff_rc_high | ff | 1.98 V | 85 C | high |
+
+Their figures are listed below.
+
+| Figure (testbench) | ss_cold_hv | ss_hot | ff_hot_lv | ff_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| Cell read current, uA (array_read) | 110.8 | 56.4 | 99.3 | 175.6 | 64.6 | 153.3 |
+| Cell hold leakage, nA (array_leak) | 0.0174 | 0.0163 | 0.208 | 0.0126 | 0.00589 | 0.28 |
+| Array of 256 cells, uA (array_leak) | 0.00444 | 0.00417 | 0.0533 | 0.00323 | 0.00151 | 0.0716 |
+| Cell write, ns (array_write) | 0.041 | 0.062 | 0.040 | 0.026 | 0.056 | 0.030 |
+| RBL precharge from 0 V, ns (array_precharge) | 0.29 | 0.38 | 0.29 | 0.23 | 0.43 | 0.22 |
+| Wordline rise, ns (array_wordline) | 0.111 | 0.139 | 0.120 | 0.103 | 0.132 | 0.093 |
+| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.51 | 0.62 | 0.56 | 0.45 | 0.56 | 0.50 |
+| C_REFN against C_RBL, % (sense_refcap) | -4.9 | -0.5 | -10.4 | -3.7 | -3.0 | -7.2 |
+| Differential kick at release, mV (sense_refcap) | 8.6 | 11.5 | -46.3 | 8.5 | 10.4 | -7.7 |
+| VCAS kick of 16 amplifiers, mV (sense_bias) | 93 | 93 | 92 | 88 | 83 | 103 |
+| Decision with 16 amplifiers, ns (sense_bias) | 0.81 | 0.99 | 0.88 | 0.77 | 0.94 | 0.77 |
+| VCAS error 20 ns after wake, mV (sense_bias) | 61.7 | 8.5 | 19.2 | 66.4 | 9.8 | 77.2 |
+| SAE delay from the buffered clock, ns (sense_delay) | 2.74 | 2.79 | 2.46 | 2.44 | 2.98 | 2.47 |
+| WLEN margin after predecode, ns (top_control) | 0.38 | 0.55 | 0.41 | 0.28 | 0.59 | 0.28 |
+| Output latch set, ns (top_output) | 0.35 | 0.50 | 0.34 | 0.26 | 0.56 | 0.26 |
+| VDDP to 95 % after HDR_N, ns (seq_wake) | 2.1 | 3.1 | 2.2 | 1.6 | 3.0 | 1.7 |
+| Sequencer and header asleep, uA (seq_wake) | 0.36 | 0.34 | 0.37 | 0.37 | 0.31 | 0.40 |
+| Header drop at 1 mA, mV (seq_header) | 6.2 | 8.4 | 7.3 | 5.5 | 8.4 | 5.8 |
+| Header off current, uA (seq_header) | 9.6e-05 | 0.00022 | 0.0027 | 0.00022 | 2.2e-05 | 0.0037 |
+| Highest wordline in the cold ramp, mV (seq_ramp) | 8.0 | 8.6 | 8.1 | 7.2 | 6.7 | 9.2 |
+| Highest wordline in the warm ramp, mV (seq_ramp) | 4.7 | 3.3 | 2.9 | 3.7 | 3.6 | 3.8 |
+| Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.6 | 2.2 | 2.1 | 2.3 | 2.2 | 2.4 |
+| Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.5 | 1.3 | 1.1 | 1.4 | 1.2 | 1.5 |
+| Reset releases not one-hot, of 21 (seq_reset) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+No block stops working at a crossing. The blocks hold no kit resistor or capacitor, so the passives crossings (ss_rc_low, ff_rc_high) give the figures of ss and ff. Two budgets that hold at the sign-off corners are missed at ff_hot_lv (ff transistors at 1.62 V and 85 C): the reference capacitance falls 10.4 % short of the bitline's and the differential kick at release reaches -46 mV against 15 mV. The column bench at the same crossing (`signoff sim signoff/wakesram.toml column --corner ff --at vdd=1.62 --at vdda=1.62`, extracted column) read every word, with a held margin of 231 mV, a discharging margin of 1287 mV and a differential kick of 17 mV, so the miss stays a listed budget and no row is added. The VCAS wake error exceeds 10 mV at the ff crossings and at ss_cold_hv, where its budget (set at ss and 1.62 V) does not apply, and the other misses are those of the sign-off corners.
 
 ## 3. Set-up and use
 
-The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 Two commands do all set-up on a fresh machine.
 
 | Command | Does |
 |---------|------|
-| `make macro` | builds the sequencer netlist and runs the main job, the whole-macro bench at tt |
-| `bash .ci/run` | installs what the tests use, builds, runs pytest and then `signoff run signoff/wakesram.toml` whole |
+| `make macro` | builds the sequencer netlist and the column layout and runs the main job, the whole-macro bench at tt |
+| `bash .ci/run` | installs what the tests use, builds the netlists and the column layout, runs pytest and then `signoff run` whole on signoff/wakesram.toml and signoff/column.toml |
 
-A whole-macro run holds about 3.4 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.3). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner).
+A whole-macro run holds about 3.8 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.5). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner), and `make crossings` runs every one at each crossing of section 2.8. `make layout` draws the column into build/layout.
 
 ## 4. Operating conditions
 
@@ -175,9 +263,10 @@ The project's folders are listed below.
 |------|-------|
 | spice/ | one SPICE subcircuit per block. column.spice and wakesram.spice are written by scripts/write_netlists.py |
 | rtl/ | the wake sequencer in SystemVerilog and its Yosys script |
-| benches/ | the sign-off benches (macro, column, sense_offset, retention) and their shared fixture |
+| layout/ | the Magic script that draws the read column |
+| benches/ | the sign-off benches (macro, column, sense_offset, retention, column_alone) and their shared fixture |
 | benches/blocks/ | block testbenches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER` |
-| scripts/ | the sequencer build, the netlist writer, the read-back measurement (readback.py) and the convergence comparison (convergence.py) |
-| signoff/ | the sign-off configuration, the copied locked limits and the pending list |
+| scripts/ | the sequencer build, the netlist writer, the read-back measurement (readback.py), the convergence comparison (convergence.py) and the layout plot (plot_layout.py) |
+| signoff/ | the macro's sign-off configuration, the drawn column's (column.toml), the copied locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the design review table and one note per design failure |
