@@ -151,6 +151,17 @@ Each run is one ngspice process on one thread. The CPU time of each run and its 
 | sense_offset | 30 | about 3.5 (sampled runs 0 to 4) | about 105 | 0.19 GB |
 | column_alone (column.toml, with its fault) | 10 | about 5.5 | about 55 | 0.20 GB |
 
+The nominal runs at each corner are listed below, with their accepted time points.
+
+| Run | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| macro, CPU-s | 850 | 831 | 820 | 872 | 799 |
+| macro, time points | 7,058 | 6,765 | 7,185 | 7,057 | 6,941 |
+| column nominal, CPU-s | 123 | 112 | 107 | 97 | 96 |
+| column nominal, time points | 7,017 | 6,579 | 6,847 | 6,677 | 6,791 |
+
+The retention runs took 514 CPU-s and 3,730 time points at ss and 0 C, 552 CPU-s and 3,664 points at ss and 85 C, and 592 CPU-s and 3,929 points at ff. No corner takes far longer than the others.
+
 The macro run rose from about 560 to 830 CPU-s with the drawn column, the new output latch and the guard. The extracted capacitors are not the main cause: the column testbench cut to 11 cycles took 22.3 CPU-s with them and 21.5 CPU-s with every one of them removed. The inputs at the hold time cost about 8 % more than inputs at the falling edge (777 against 717 CPU-s at tt). The column testbench loads VCAS, VREF and SAE with the other 15 amplifiers drawn as one amplifier of 15-finger devices, which cut its CPU by 15 % with every figure within 1.5 % of 15 separate amplifiers. A truncation tolerance that would bring the convergence target into agreement costs 1.4 to 1.6 times as much (section 2.5). The five macro runs and the three retention runs hold 3.8 GB each, and of eight jobs at most five are macro-size at once.
 
 ### 2.7 Block testbenches
