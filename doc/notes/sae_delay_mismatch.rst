@@ -16,6 +16,7 @@ Circuit                                             Nominal, ns  Range of 10 sam
 ==================================================  ===========  =====================  ============
 as built                                            2.98         2.45 to 4.61           0.74
 sink and PMOS mirror at 4 times the gate area       3.44         3.19 to 3.93           0.32
+as above, and the trip devices at 4 times the area  4.14         3.87 to 4.65           0.33
 ==================================================  ===========  =====================  ============
 
-The second line gave the sink 4.0/0.6 um and the mirror PMOS 4.0/2.0 um, on a copy of the block only. It halves the spread, and what is left comes from the bias diode that the sink copies and from the small devices that detect the ramp's trip point. The fix still to be made is a larger gate area for those devices too, with the ramp capacitance retuned to the typical delay. It has not been made, and the budget stays open on the pending list.
+The second line gave the sink 4.0/0.6 um and the mirror PMOS 4.0/2.0 um, on a copy of the block only. It halves the spread. Larger trip devices (xmpsw 4.0/0.6 um, xmnhold 1.68/0.6 um) on top of it left the spread as it was and only slowed the ramp, so what is left comes mostly from the bias diode (1.0/0.15 um) that the sink copies. The fix still to be made is a larger bias diode with the cascodes' ratio kept, or a sink referenced to a larger diode of its own, with the ramp capacitance retuned to the typical delay. It has not been made, and the budget stays open on the pending list.
