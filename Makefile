@@ -23,7 +23,7 @@ build/spice/wake_seq.spice: rtl/wake_seq.sv rtl/wake_seq.ys scripts/build_wake_s
 
 # The regular netlists are committed. The build writes a second copy, which
 # sign-off compares with the committed one.
-build/netlists/spice/wakesram.spice: scripts/write_netlists.py
+build/netlists/spice/wakesram.spice: scripts/write_netlists.py spice/sense_amp.spice
 	$(PYTHON) scripts/write_netlists.py --root build/netlists
 
 netlists:

@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 
 WORDS = 16
 BITS = 16
@@ -150,12 +151,48 @@ def checkerboard():
     return "".join(text)
 
 
+# ------------------------------------------------------------------------------
+# Load of the other amplifiers in the column testbench
+# ------------------------------------------------------------------------------
+
+LOADS = 15
+SCALED = re.compile(r"^(w|ad|as|pd|ps)=([0-9.]+)$")
+
+
+def sense_load():
+    """sense_amp with every device LOADS times as wide in LOADS fingers."""
+    source = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "sense_amp.spice")
+    devices = []
+    with open(source) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == "+":
+                devices[-1].extend(words[1:])
+            elif words[0].lower().startswith("x"):
+                devices.append(words)
+    if not devices:
+        raise SystemExit(f"write_netlists: no device in {source}")
+    text = [BANNER.format(name="sense_load.inc", title="15 amplifiers as one, for the column bench")]
+    text.append(f"* spice/sense_amp.spice with every device {LOADS} times as wide in {LOADS} fingers\n")
+    text.append(".subckt sense_load hi_n lo_n rbl refn sae vcas vddp vss\n")
+    for words in devices:
+        scaled = []
+        for word in words:
+            match = SCALED.match(word)
+            scaled.append(f"{match.group(1)}={float(match.group(2)) * LOADS:g}" if match else word)
+        text.append(" ".join(scaled) + f" nf={LOADS}\n")
+    text.append(".ends\n")
+    return "".join(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.path.join(os.path.dirname(__file__), ".."))
     args = parser.parse_args()
     for name, writer in (("spice/column.spice", column), ("spice/wakesram.spice", macro),
-                         ("benches/checkerboard.ic", checkerboard)):
+                         ("benches/checkerboard.ic", checkerboard), ("benches/sense_load.inc", sense_load)):
         path = os.path.join(args.root, name)
         os.makedirs(os.path.dirname(path), exist_ok=True)
         with open(path, "w") as handle:

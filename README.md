@@ -275,7 +275,7 @@ The project's folders are listed below.
 | spice/ | one SPICE subcircuit per block. column.spice and wakesram.spice are written by scripts/write_netlists.py |
 | rtl/ | the wake sequencer in SystemVerilog and its Yosys script |
 | layout/ | the Magic script that draws the read column |
-| benches/ | the sign-off benches (macro, column, sense_offset, retention, column_alone) and their shared fixture |
+| benches/ | the sign-off benches (macro, column, sense_offset, retention, column_alone), their shared fixture, and checkerboard.ic and sense_load.inc, which scripts/write_netlists.py writes |
 | benches/blocks/ | block testbenches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER` |
 | scripts/ | the sequencer build, the netlist writer, the read-back measurement (readback.py), the convergence comparison (convergence.py) and the layout plot (plot_layout.py) |
 | signoff/ | the macro's sign-off configuration, the drawn column's (column.toml), the copied locked limits and the pending list |
