@@ -12,7 +12,7 @@ JOBS    ?= 8
 
 .PHONY: all netlists layout macro test check signoff blocks crossings convergence clean
 
-all: build/spice/wake_seq.spice build/netlists/spice/wakesram.spice
+all: build/spice/wake_seq.spice build/netlists/spice/wakesram.spice build/netlists/spice/merged_inv_4.spice
 
 # ------------------------------------------------------------------------------
 # Build
@@ -26,8 +26,12 @@ build/spice/wake_seq.spice: rtl/wake_seq.sv rtl/wake_seq.ys scripts/build_wake_s
 build/netlists/spice/wakesram.spice: scripts/write_netlists.py spice/sense_amp.spice
 	$(PYTHON) scripts/write_netlists.py --root build/netlists
 
+build/netlists/spice/merged_inv_4.spice: scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py --root build/netlists
+
 netlists:
 	$(PYTHON) scripts/write_netlists.py
+	$(PYTHON) scripts/merge_fingers.py
 
 # ------------------------------------------------------------------------------
 # Column layout

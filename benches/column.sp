@@ -23,7 +23,7 @@ xmsrc  ib_src pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 vibias ib_src ibias 0
 
 * ==============================================================================
-* Stimulus through kit buffers on the bench supply
+* Stimulus through kit buffers (fingers merged) on the bench supply
 * ==============================================================================
 * The array starts with word 0 set and every other word clear. The address
 * counts from word 0 at edge 1, so edge 1 reads word 0 (held against 15
@@ -43,25 +43,25 @@ va2    a2_s    0 pulse(0 {vdd} {tin + 4*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
 va3    a3_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
 vinv   inv_s   0 pulse(0 {vdd} {tin + 34*tck} 0.1n 0.1n {40*tck} {80*tck})
 
-xbclk  clk_s   0 0 bench bench clk     sky130_fd_sc_hd__buf_4
-xbrst  rst_s   0 0 bench bench peri_rst sky130_fd_sc_hd__buf_2
+xbclk  clk_s   0 0 bench bench clk     merged_buf_4
+xbrst  rst_s   0 0 bench bench peri_rst merged_buf_2
 xbrstn rst_s   0 0 bench bench reset_n  sky130_fd_sc_hd__inv_1
-xbrdy  rdy_s   0 0 bench bench ready   sky130_fd_sc_hd__buf_2
-xben   en_s    0 0 bench bench en      sky130_fd_sc_hd__buf_2
-xbwe   we_s    0 0 bench bench we      sky130_fd_sc_hd__buf_2
-xba0   a0_s    0 0 bench bench a0      sky130_fd_sc_hd__buf_2
-xba1   a1_s    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
-xba2   a2_s    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
-xba3   a3_s    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
+xbrdy  rdy_s   0 0 bench bench ready   merged_buf_2
+xben   en_s    0 0 bench bench en      merged_buf_2
+xbwe   we_s    0 0 bench bench we      merged_buf_2
+xba0   a0_s    0 0 bench bench a0      merged_buf_2
+xba1   a1_s    0 0 bench bench a1      merged_buf_2
+xba2   a2_s    0 0 bench bench a2      merged_buf_2
+xba3   a3_s    0 0 bench bench a3      merged_buf_2
 * checkerboard: bit 0 of word i is set for odd i, flipped by inv
 xdata  a0_s inv_s 0 0 bench bench d_s sky130_fd_sc_hd__xor2_1
-xbd0   d_s     0 0 bench bench d0      sky130_fd_sc_hd__buf_2
+xbd0   d_s     0 0 bench bench d0      merged_buf_2
 
 * the sequencer's signals held in the awake state
 vlow   low 0 0
 vsleep sleep 0 0
 vhigh  high_s 0 {vdd}
-xbbe   high_s 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
+xbbe   high_s 0 0 bench bench bias_en merged_buf_2
 
 * ==============================================================================
 * Control, decoder, delay and bias

@@ -11,7 +11,7 @@
 .include benches/macro_fixture.inc
 
 * ==============================================================================
-* Stimulus through kit buffers on the bench supply
+* Stimulus through kit buffers (fingers merged) on the bench supply
 * ==============================================================================
 * READY rises after edge 3, once the reset release has passed the
 * sequencer's synchroniser and the wake. Accesses start at edge 4 (90 ns):
@@ -29,35 +29,35 @@ va2    a2_s    0 pulse(0 {vdd} {tin + 5*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
 va3    a3_s    0 pulse(0 {vdd} {tin + 9*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
 vinv   inv_s   0 pulse(0 {vdd} {tin + 33*tck} 0.1n 0.1n {40*tck} {80*tck})
 
-xbclk  clk_s   0 0 bench bench clk     sky130_fd_sc_hd__buf_4
-xbrst  rst_s   0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
-xbslp  sleep_s 0 0 bench bench sleep   sky130_fd_sc_hd__buf_2
-xben   en_s    0 0 bench bench en      sky130_fd_sc_hd__buf_2
-xbwe   we_s    0 0 bench bench we      sky130_fd_sc_hd__buf_2
-xba0   a0_s    0 0 bench bench a0      sky130_fd_sc_hd__buf_2
-xba1   a1_s    0 0 bench bench a1      sky130_fd_sc_hd__buf_2
-xba2   a2_s    0 0 bench bench a2      sky130_fd_sc_hd__buf_2
-xba3   a3_s    0 0 bench bench a3      sky130_fd_sc_hd__buf_2
+xbclk  clk_s   0 0 bench bench clk     merged_buf_4
+xbrst  rst_s   0 0 bench bench reset_n merged_buf_2
+xbslp  sleep_s 0 0 bench bench sleep   merged_buf_2
+xben   en_s    0 0 bench bench en      merged_buf_2
+xbwe   we_s    0 0 bench bench we      merged_buf_2
+xba0   a0_s    0 0 bench bench a0      merged_buf_2
+xba1   a1_s    0 0 bench bench a1      merged_buf_2
+xba2   a2_s    0 0 bench bench a2      merged_buf_2
+xba3   a3_s    0 0 bench bench a3      merged_buf_2
 
 * checkerboard: even bits follow a0, odd bits its complement, both flipped by inv
 xdeven a0_s inv_s 0 0 bench bench even_s sky130_fd_sc_hd__xor2_1
 xdodd  a0_s inv_s 0 0 bench bench odd_s  sky130_fd_sc_hd__xnor2_1
-xbd0   even_s 0 0 bench bench d0  sky130_fd_sc_hd__buf_2
-xbd1   odd_s  0 0 bench bench d1  sky130_fd_sc_hd__buf_2
-xbd2   even_s 0 0 bench bench d2  sky130_fd_sc_hd__buf_2
-xbd3   odd_s  0 0 bench bench d3  sky130_fd_sc_hd__buf_2
-xbd4   even_s 0 0 bench bench d4  sky130_fd_sc_hd__buf_2
-xbd5   odd_s  0 0 bench bench d5  sky130_fd_sc_hd__buf_2
-xbd6   even_s 0 0 bench bench d6  sky130_fd_sc_hd__buf_2
-xbd7   odd_s  0 0 bench bench d7  sky130_fd_sc_hd__buf_2
-xbd8   even_s 0 0 bench bench d8  sky130_fd_sc_hd__buf_2
-xbd9   odd_s  0 0 bench bench d9  sky130_fd_sc_hd__buf_2
-xbd10  even_s 0 0 bench bench d10 sky130_fd_sc_hd__buf_2
-xbd11  odd_s  0 0 bench bench d11 sky130_fd_sc_hd__buf_2
-xbd12  even_s 0 0 bench bench d12 sky130_fd_sc_hd__buf_2
-xbd13  odd_s  0 0 bench bench d13 sky130_fd_sc_hd__buf_2
-xbd14  even_s 0 0 bench bench d14 sky130_fd_sc_hd__buf_2
-xbd15  odd_s  0 0 bench bench d15 sky130_fd_sc_hd__buf_2
+xbd0   even_s 0 0 bench bench d0  merged_buf_2
+xbd1   odd_s  0 0 bench bench d1  merged_buf_2
+xbd2   even_s 0 0 bench bench d2  merged_buf_2
+xbd3   odd_s  0 0 bench bench d3  merged_buf_2
+xbd4   even_s 0 0 bench bench d4  merged_buf_2
+xbd5   odd_s  0 0 bench bench d5  merged_buf_2
+xbd6   even_s 0 0 bench bench d6  merged_buf_2
+xbd7   odd_s  0 0 bench bench d7  merged_buf_2
+xbd8   even_s 0 0 bench bench d8  merged_buf_2
+xbd9   odd_s  0 0 bench bench d9  merged_buf_2
+xbd10  even_s 0 0 bench bench d10 merged_buf_2
+xbd11  odd_s  0 0 bench bench d11 merged_buf_2
+xbd12  even_s 0 0 bench bench d12 merged_buf_2
+xbd13  odd_s  0 0 bench bench d13 merged_buf_2
+xbd14  even_s 0 0 bench bench d14 merged_buf_2
+xbd15  odd_s  0 0 bench bench d15 merged_buf_2
 
 * ==============================================================================
 * Run

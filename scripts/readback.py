@@ -21,9 +21,12 @@ class ReadbackError(Exception):
 # ------------------------------------------------------------------------------
 
 def vector_name(label):
-    match = re.fullmatch(r"([vi])\((.+)\)", label.strip().lower())
+    label = label.strip().lower()
+    if label.endswith("#branch"):
+        return "i_" + label[:-len("#branch")]
+    match = re.fullmatch(r"([vi])\((.+)\)", label)
     if not match:
-        return label.strip().lower()
+        return label
     kind, node = match.groups()
     return node if kind == "v" else "i_" + node
 
@@ -167,6 +170,34 @@ def scoreboard(signals, vdd, preload=None, sample_before=0.5e-9):
         observed = [float(np.interp(at, time, signals[f"dout{index}"])) > vdd / 2 for index in range(width)]
         reads.append((edge, address, memory.get(address), observed, next_edge))
     return reads
+
+
+def final_memory(signals, vdd, preload=None):
+    """Contents of the model memory after every performed write."""
+    _, performed = accesses(signals, vdd)
+    memory = dict(preload_pattern(preload, data_width(signals)))
+    for _, is_write, address, data in performed:
+        if is_write:
+            memory[address] = data
+    return memory
+
+
+def lost_cells(signals, vdd, memory, words=16):
+    """Cells whose stored nodes at the end of the run do not hold the model memory.
+
+    A cell holds a 1 when q sits above qb by at least half the supply, and a 0
+    the other way round, so a cell left between the two counts as lost."""
+    width = data_width(signals)
+    lost = 0
+    for word in range(words):
+        expected = memory.get(word)
+        for bit in range(width):
+            cell = f"xdut.xcol{bit}.xcell{word}"
+            high, low = need(signals, cell + "_q", cell + "_qb")
+            held = (high[-1] - low[-1]) / vdd
+            if expected is None or (held > 0.5) != expected[bit] or abs(held) < 0.5:
+                lost += 1
+    return lost
 
 
 def count_errors(reads):
@@ -365,14 +396,15 @@ def column_figures(signals, vdd, preload):
 
 
 def retention_figures(signals, vdd, preload, window):
-    """Sleep current and wake time are given only when every read was correct."""
+    """Sleep current and wake time are given only when every read was correct and every cell held."""
     reads = scoreboard(signals, vdd, preload)
     figures = {
         "errors": count_errors(reads),
+        "lost_cells": lost_cells(signals, vdd, final_memory(signals, vdd, preload)),
         "vddp_release_v": vddp_release_v(signals, vdd),
         "vcas_settle_ns": vcas_settle_ns(signals, vdd),
     }
-    if figures["errors"] == 0:
+    if figures["errors"] == 0 and figures["lost_cells"] == 0:
         last = releases(signals, vdd).max()
         figures["sleep_ua"] = supply_current(signals, last - window, last) * 1e6
         figures["wake_ns"] = wake_ns(signals, vdd, reads)

@@ -82,9 +82,9 @@ def macro():
 xseq     clk reset_n sleep seq_ready hdr_n seq_iso seq_rst bias_en boost vdd vss wake_seq
 
 * buf_4 for 32 wordline clamps, 16 output gates and the PRE_N gate
-xbuf_iso seq_iso   vss vss vdd vdd iso      sky130_fd_sc_hd__buf_4
-xbuf_rst seq_rst   vss vss vdd vdd peri_rst sky130_fd_sc_hd__buf_2
-xbuf_rdy seq_ready vss vss vdd vdd ready    sky130_fd_sc_hd__buf_2
+xbuf_iso seq_iso   vss vss vdd vdd iso      merged_buf_4
+xbuf_rst seq_rst   vss vss vdd vdd peri_rst merged_buf_2
+xbuf_rdy seq_ready vss vss vdd vdd ready    merged_buf_2
 
 xhdr     vddp hdr_n vdd vss header
 
@@ -151,6 +151,19 @@ def checkerboard():
     return "".join(text)
 
 
+def stored_nodes():
+    text = [BANNER.format(name="stored_nodes.inc", title="Both stored nodes of every macro cell")]
+    text.append("* Kept so that the retention bench can check every cell at the end of its run.\n")
+    for bit in range(BITS):
+        nodes = []
+        for row in range(WORDS):
+            cell = f"xdut.xcol{bit}.xcell{row}"
+            nodes += [f"v({cell}_q)", f"v({cell}_qb)"]
+        for start in range(0, len(nodes), 4):
+            text.append(".save " + " ".join(nodes[start:start + 4]) + "\n")
+    return "".join(text)
+
+
 # ------------------------------------------------------------------------------
 # Load of the other amplifiers in the column testbench
 # ------------------------------------------------------------------------------
@@ -192,7 +205,8 @@ def main():
     parser.add_argument("--root", default=os.path.join(os.path.dirname(__file__), ".."))
     args = parser.parse_args()
     for name, writer in (("spice/column.spice", column), ("spice/wakesram.spice", macro),
-                         ("benches/checkerboard.ic", checkerboard), ("benches/sense_load.inc", sense_load)):
+                         ("benches/checkerboard.ic", checkerboard), ("benches/stored_nodes.inc", stored_nodes),
+                         ("benches/sense_load.inc", sense_load)):
         path = os.path.join(args.root, name)
         os.makedirs(os.path.dirname(path), exist_ok=True)
         with open(path, "w") as handle:

@@ -2,6 +2,23 @@
 * control_timing.spice    Clock buffer, cycle registers and wordline timing
 * ==============================================================================
 
+* ------------------------------------------------------------------------------
+* Replica line load
+* ------------------------------------------------------------------------------
+* Eight nand3_1 gates with A and B high and C on the line, as one nand3 of
+* eight-finger devices. The eight copies switch together, so one device of
+* each kind stands for eight with the same per-finger size. Sizes and the zero
+* diffusion geometry are the kit cell's.
+
+.subckt replica_load high line vss vpwr
+xpa vpwr high out  vpwr sky130_fd_pr__pfet_01v8_hvt w=8   l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+xpb out  high vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=8   l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+xpc vpwr line out  vpwr sky130_fd_pr__pfet_01v8_hvt w=8   l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+xna out  high mid  vss  sky130_fd_pr__nfet_01v8     w=5.2 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+xnb mid  high foot vss  sky130_fd_pr__nfet_01v8     w=5.2 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+xnc foot line vss  vss  sky130_fd_pr__nfet_01v8     w=5.2 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+.ends
+
 .subckt control_timing ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
 + ready sleep peri_rst iso vddp vdd vss
 
@@ -13,10 +30,10 @@
 * gate is at VDD and clkb stays low while VDDP ramps. The nand takes the place
 * of clkbuf_8's first inverter, which keeps the clock delay.
 xisn  iso             vss vss vdd  vdd  iso_n  sky130_fd_sc_hd__inv_1
-xclkg clk iso_n       vss vss vdd  vdd  clkg_n sky130_fd_sc_hd__nand2_4
+xclkg clk iso_n       vss vss vdd  vdd  clkg_n merged_nand2_4
 * clkinv_8 for 24 flop clocks, the replica pulse, the sense delay and about
 * 40 fF of wire
-xclk  clkg_n          vss vss vddp vddp clkb   sky130_fd_sc_hd__clkinv_8
+xclk  clkg_n          vss vss vddp vddp clkb   merged_clkinv_8
 
 * ------------------------------------------------------------------------------
 * Access qualify
@@ -63,17 +80,10 @@ xrpul clkb_n clkb_d1 peri_rst vss vss vddp vddp rep_rst_n sky130_fd_sc_hd__a21oi
 * nand2_2, inv_4 and a line of eight nand3_1 inputs with its wire.
 xfq   clkb vddp rep_rst_n vss vss vddp vddp fall_q sky130_fd_sc_hd__dfrtp_1
 xfqn  fall_q           vss vss vddp vddp fall_q_n    sky130_fd_sc_hd__inv_1
-xfqd  fall_q vddp      vss vss vddp vddp fall_dummy  sky130_fd_sc_hd__nand2_2
-xfnd  fall_q_n vddp    vss vss vddp vddp fall_line_n sky130_fd_sc_hd__nand2_2
-xfdr  fall_line_n      vss vss vddp vddp fall_line   sky130_fd_sc_hd__inv_4
-xfl0  vddp vddp fall_line vss vss vddp vddp fall_l0 sky130_fd_sc_hd__nand3_1
-xfl1  vddp vddp fall_line vss vss vddp vddp fall_l1 sky130_fd_sc_hd__nand3_1
-xfl2  vddp vddp fall_line vss vss vddp vddp fall_l2 sky130_fd_sc_hd__nand3_1
-xfl3  vddp vddp fall_line vss vss vddp vddp fall_l3 sky130_fd_sc_hd__nand3_1
-xfl4  vddp vddp fall_line vss vss vddp vddp fall_l4 sky130_fd_sc_hd__nand3_1
-xfl5  vddp vddp fall_line vss vss vddp vddp fall_l5 sky130_fd_sc_hd__nand3_1
-xfl6  vddp vddp fall_line vss vss vddp vddp fall_l6 sky130_fd_sc_hd__nand3_1
-xfl7  vddp vddp fall_line vss vss vddp vddp fall_l7 sky130_fd_sc_hd__nand3_1
+xfqd  fall_q vddp      vss vss vddp vddp fall_dummy  merged_nand2_2
+xfnd  fall_q_n vddp    vss vss vddp vddp fall_line_n merged_nand2_2
+xfdr  fall_line_n      vss vss vddp vddp fall_line   merged_inv_4
+xfld  vddp fall_line vss vddp replica_load
 * predecode line wire, as estimated in the decoder
 cfw   fall_line vss 10f
 
@@ -85,17 +95,10 @@ cfw   fall_line vss 10f
 * both covered at every process skew.
 xrq   clkb vss rep_rst_n vss vss vddp vddp rise_q sky130_fd_sc_hd__dfstp_1
 xrqn  rise_q           vss vss vddp vddp rise_q_n    sky130_fd_sc_hd__inv_1
-xrqd  rise_q vddp      vss vss vddp vddp rise_dummy  sky130_fd_sc_hd__nand2_2
-xrnd  rise_q_n vddp    vss vss vddp vddp rise_line_n sky130_fd_sc_hd__nand2_2
-xrdr  rise_line_n      vss vss vddp vddp rise_line   sky130_fd_sc_hd__inv_4
-xrl0  vddp vddp rise_line vss vss vddp vddp rise_l0 sky130_fd_sc_hd__nand3_1
-xrl1  vddp vddp rise_line vss vss vddp vddp rise_l1 sky130_fd_sc_hd__nand3_1
-xrl2  vddp vddp rise_line vss vss vddp vddp rise_l2 sky130_fd_sc_hd__nand3_1
-xrl3  vddp vddp rise_line vss vss vddp vddp rise_l3 sky130_fd_sc_hd__nand3_1
-xrl4  vddp vddp rise_line vss vss vddp vddp rise_l4 sky130_fd_sc_hd__nand3_1
-xrl5  vddp vddp rise_line vss vss vddp vddp rise_l5 sky130_fd_sc_hd__nand3_1
-xrl6  vddp vddp rise_line vss vss vddp vddp rise_l6 sky130_fd_sc_hd__nand3_1
-xrl7  vddp vddp rise_line vss vss vddp vddp rise_l7 sky130_fd_sc_hd__nand3_1
+xrqd  rise_q vddp      vss vss vddp vddp rise_dummy  merged_nand2_2
+xrnd  rise_q_n vddp    vss vss vddp vddp rise_line_n merged_nand2_2
+xrdr  rise_line_n      vss vss vddp vddp rise_line   merged_inv_4
+xrld  vddp rise_line vss vddp replica_load
 crw   rise_line vss 10f
 
 * ------------------------------------------------------------------------------
@@ -107,10 +110,10 @@ xrdone fall_line rise_line vss vss vddp vddp rep_done sky130_fd_sc_hd__and2b_1
 xmarg  rep_done            vss vss vddp vddp wlen_raw sky130_fd_sc_hd__buf_1
 
 * wlen falls with the clock, so no wordline outlives its address
-xwl   wlen_raw clkb vss vss vddp vddp wlen  sky130_fd_sc_hd__and2_2
+xwl   wlen_raw clkb vss vss vddp vddp wlen  merged_and2_2
 * and2_4 for 16 nand3_1 enable inputs and the decoder wire
-xrwl  wlen rd       vss vss vddp vddp rwlen sky130_fd_sc_hd__and2_4
-xwwl  wlen wr       vss vss vddp vddp wwlen sky130_fd_sc_hd__and2_4
+xrwl  wlen rd       vss vss vddp vddp rwlen merged_and2_4
+xwwl  wlen wr       vss vss vddp vddp wwlen merged_and2_4
 
 * ISO pull-downs, gates on the always-on ISO. 4 um holds an and2_4 that is
 * fully on to 139 mV at ff and 85 C, where 2 um leaves 300 mV.
@@ -125,5 +128,5 @@ xpdw  wwlen iso vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 * Precharge runs while clkb is low and is held on in isolation.
 * and2b_4 for 32 pmos gates and the column wire
-xpre  iso clkb vss vss vddp vddp pre_n sky130_fd_sc_hd__and2b_4
+xpre  iso clkb vss vss vddp vddp pre_n merged_and2b_4
 .ends

@@ -10,7 +10,7 @@
 
 * buf_2 turns the 1.3 pF header gate on in about 3 ns, so VDDP charges its
 * 8 pF with a few mA of inrush on VDD rather than tens of mA.
-xdrv hdr_n vss vss vdd vdd gate sky130_fd_sc_hd__buf_2
+xdrv hdr_n vss vss vdd vdd gate merged_buf_2
 
 * ------------------------------------------------------------------------------
 * Header

@@ -11,16 +11,16 @@
 xinv_a  a    vss vss vddp vddp a_n sky130_fd_sc_hd__inv_1
 xinv_b  b    vss vss vddp vddp b_n sky130_fd_sc_hd__inv_1
 
-xnand0  a_n  b_n  vss vss vddp vddp y0_n sky130_fd_sc_hd__nand2_2
-xnand1  a    b_n  vss vss vddp vddp y1_n sky130_fd_sc_hd__nand2_2
-xnand2  a_n  b    vss vss vddp vddp y2_n sky130_fd_sc_hd__nand2_2
-xnand3  a    b    vss vss vddp vddp y3_n sky130_fd_sc_hd__nand2_2
+xnand0  a_n  b_n  vss vss vddp vddp y0_n merged_nand2_2
+xnand1  a    b_n  vss vss vddp vddp y1_n merged_nand2_2
+xnand2  a_n  b    vss vss vddp vddp y2_n merged_nand2_2
+xnand3  a    b    vss vss vddp vddp y3_n merged_nand2_2
 
 * inv_4 for about 40 fF of NAND3 inputs and the line's wire
-xout0   y0_n vss vss vddp vddp y0 sky130_fd_sc_hd__inv_4
-xout1   y1_n vss vss vddp vddp y1 sky130_fd_sc_hd__inv_4
-xout2   y2_n vss vss vddp vddp y2 sky130_fd_sc_hd__inv_4
-xout3   y3_n vss vss vddp vddp y3 sky130_fd_sc_hd__inv_4
+xout0   y0_n vss vss vddp vddp y0 merged_inv_4
+xout1   y1_n vss vss vddp vddp y1 merged_inv_4
+xout2   y2_n vss vss vddp vddp y2 merged_inv_4
+xout3   y3_n vss vss vddp vddp y3 merged_inv_4
 
 * estimated wire, 16 rows of predecode line
 cwire0  y0   vss  10f

@@ -56,5 +56,5 @@ xmrise   vddp   rise  vddp  vddp sky130_fd_pr__pfet_01v8 w=2.0 l=0.5
 * RD is valid long before the ramp trips, so no glitch reaches SAE
 xgate   rise rd vss vss vddp vddp sae_n sky130_fd_sc_hd__nand2_1
 * 16 amplifier tails and about 30 fF of wire
-xdrive  sae_n   vss vss vddp vddp sae   sky130_fd_sc_hd__clkinv_8
+xdrive  sae_n   vss vss vddp vddp sae   merged_clkinv_8
 .ends

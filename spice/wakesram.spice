@@ -14,9 +14,9 @@
 xseq     clk reset_n sleep seq_ready hdr_n seq_iso seq_rst bias_en boost vdd vss wake_seq
 
 * buf_4 for 32 wordline clamps, 16 output gates and the PRE_N gate
-xbuf_iso seq_iso   vss vss vdd vdd iso      sky130_fd_sc_hd__buf_4
-xbuf_rst seq_rst   vss vss vdd vdd peri_rst sky130_fd_sc_hd__buf_2
-xbuf_rdy seq_ready vss vss vdd vdd ready    sky130_fd_sc_hd__buf_2
+xbuf_iso seq_iso   vss vss vdd vdd iso      merged_buf_4
+xbuf_rst seq_rst   vss vss vdd vdd peri_rst merged_buf_2
+xbuf_rdy seq_ready vss vss vdd vdd ready    merged_buf_2
 
 xhdr     vddp hdr_n vdd vss header
 

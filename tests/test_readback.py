@@ -317,6 +317,49 @@ def write_table(path, signals):
     np.savetxt(path, table, header=" ".join(labels), comments="")
 
 
+def stored_nodes(signals, memory, width=2, words=16):
+    """Cell nodes that hold memory, with q at the supply for a 1."""
+    time = signals["time"]
+    for word in range(words):
+        for bit in range(width):
+            value = memory.get(word, [0] * width)[bit]
+            cell = f"xdut.xcol{bit}.xcell{word}"
+            signals[cell + "_q"] = np.full_like(time, VDD * value)
+            signals[cell + "_qb"] = np.full_like(time, VDD * (1 - value))
+    return signals
+
+
+def test_lost_cells_counts_flipped_and_undecided_cells():
+    signals = stored_nodes(build([("idle",), ("read", 0)]), {3: [1, 0]})
+    memory = {word: [word == 3, False] for word in range(16)}
+    assert readback.lost_cells(signals, VDD, memory) == 0
+
+    signals["xdut.xcol0.xcell3_q"] = np.full_like(signals["time"], 0.0)
+    signals["xdut.xcol0.xcell3_qb"] = np.full_like(signals["time"], VDD)
+    assert readback.lost_cells(signals, VDD, memory) == 1
+
+    # a cell only 0.3 VDD apart at the end is neither value
+    signals["xdut.xcol1.xcell7_q"] = np.full_like(signals["time"], 0.3 * VDD)
+    signals["xdut.xcol1.xcell7_qb"] = np.full_like(signals["time"], 0.0)
+    assert readback.lost_cells(signals, VDD, memory) == 2
+
+    # only the last point counts
+    signals["xdut.xcol0.xcell3_q"][:-1] = VDD
+    assert readback.lost_cells(signals, VDD, memory) == 2
+
+
+def test_lost_cells_fails_without_a_stored_node():
+    signals = stored_nodes(build([("idle",), ("read", 0)]), {})
+    del signals["xdut.xcol1.xcell15_qb"]
+    with pytest.raises(readback.ReadbackError):
+        readback.lost_cells(signals, VDD, {word: [False, False] for word in range(16)})
+
+
+def test_branch_current_names_match_the_listed_form():
+    assert readback.vector_name("vvdd#branch") == readback.vector_name("i(vvdd)") == "i_vvdd"
+    assert readback.vector_name("xdut.sae") == readback.vector_name("v(xdut.sae)") == "xdut.sae"
+
+
 def test_retention_gives_no_sleep_or_wake_figure_after_an_error(tmp_path, capsys, monkeypatch):
     cycles = [("write", 1, [1, 1]), ("idle",), ("read", 1)]
     sleep = [(0.0, 1), (edge_time(0) + 5e-9, 0)]
@@ -325,6 +368,7 @@ def test_retention_gives_no_sleep_or_wake_figure_after_an_error(tmp_path, capsys
     signals.update({"xdut.sae": ramp_wave(time, [(edge_time(2) + 3e-9, 1), (edge_time(2) + 10e-9, 0)]),
                     "xdut.vcas": np.full_like(time, 0.6), "xdut.vddp": np.full_like(time, 0.2),
                     "xdut.bias_en": ramp_wave(time, [(edge_time(0) + 1e-9, 1)])})
+    stored_nodes(signals, {1: [1, 1]})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_table(tmp_path / "readback.txt", signals)
     # the write at edge 0 is blocked by SLEEP, so word 1 was never written
@@ -335,9 +379,18 @@ def test_retention_gives_no_sleep_or_wake_figure_after_an_error(tmp_path, capsys
 
     assert readback.main(["retention", "--vdd", "1.8", "--window", "10e-9", "--preload", "lone:1"]) == 0
     printed = capsys.readouterr().out
-    assert "errors = 0" in printed
+    assert "errors = 0" in printed and "lost_cells = 0" in printed
     assert "sleep_ua = 2" in printed
     assert "vddp_release_v = 0.2" in printed
+
+    # every read right, but a cell that was not read lost its value
+    signals["xdut.xcol0.xcell9_q"] = np.full_like(time, VDD)
+    signals["xdut.xcol0.xcell9_qb"] = np.full_like(time, 0.0)
+    write_table(tmp_path / "readback.txt", signals)
+    assert readback.main(["retention", "--vdd", "1.8", "--window", "10e-9", "--preload", "lone:1"]) == 0
+    printed = capsys.readouterr().out
+    assert "errors = 0" in printed and "lost_cells = 1" in printed
+    assert "sleep_ua" not in printed and "wake_ns" not in printed
 
 
 def test_command_fails_without_table(tmp_path, monkeypatch):

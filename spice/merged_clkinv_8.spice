@@ -1,0 +1,16 @@
+* ==============================================================================
+* merged_clkinv_8.spice    Kit clkinv_8 with merged fingers
+* ==============================================================================
+* Written by scripts/merge_fingers.py from the kit's sky130_fd_sc_hd netlist.
+* Edit the script, not this file.
+
+* Each group of fingers with the same gate, bulk, size and pair of diffusion
+* nets is one device of that many fingers, so the circuit is the same and the
+* simulator evaluates one device where the kit netlist lists each finger. The
+* kit netlist gives no diffusion areas or perimeters, and they stay at zero.
+
+.subckt merged_clkinv_8 A VGND VNB VPB VPWR Y
+* 20 kit devices as 2
+x0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=12 ad=0 as=0 pd=0 ps=0
+x1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+.ends
