@@ -131,10 +131,9 @@ cwl15 wwl15 0 27f
 
 * The other 15 amplifiers fire on VCAS and SAE with their inputs on VREF, so
 * their kick lands on the shared nodes as in the macro. They are drawn as one
-* amplifier whose every device has 15 times the width in 15 fingers, which
-* gives the same per-finger geometry and load with one device evaluation
-* where there were 15. scripts/write_netlists.py types it out from
-* spice/sense_amp.spice.
+* amplifier whose every device carries the multiplier 15, which gives the same
+* load with one device evaluation where there were 15.
+* scripts/write_netlists.py types it out from spice/sense_amp.spice.
 .include benches/sense_load.inc
 
 xload hload lload vref vref sae vcas vddp 0 sense_load

@@ -24,9 +24,12 @@ BANNER = """* ==================================================================
 
 NOTE = """
 * Each group of fingers with the same gate, bulk, size and pair of diffusion
-* nets is one device of that many fingers, so the circuit is the same and the
-* simulator evaluates one device where the kit netlist lists each finger. The
-* kit netlist gives no diffusion areas or perimeters, and they stay at zero.
+* nets is one finger with the multiplier m, so the simulator evaluates one
+* device where the kit netlist lists each finger. The kit's models scale the
+* corner threshold shift with the width of a device, so the fingers keep their
+* own width rather than becoming one wide device, and mult gives the group
+* the mismatch of its whole area. The kit netlist gives no diffusion areas or
+* perimeters, and they stay at zero.
 """
 
 
@@ -88,8 +91,9 @@ def write_cell(name, ports, devices):
     lines = [f".subckt {PREFIX}{name} {' '.join(ports)}",
              f"* {len(devices)} kit devices as {len(merged)}"]
     for index, (drain, gate, source, bulk, model, width, length, count) in enumerate(merged):
-        lines.append(f"x{index} {drain} {gate} {source} {bulk} {model} w={width * count:.6g} l={length:.6g}"
-                     f" nf={count} ad=0 as=0 pd=0 ps=0")
+        multiplier = f" mult={count} m={count}" if count > 1 else ""
+        lines.append(f"x{index} {drain} {gate} {source} {bulk} {model} w={width:.6g} l={length:.6g}"
+                     f" ad=0 as=0 pd=0 ps=0{multiplier}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -169,11 +169,10 @@ def stored_nodes():
 # ------------------------------------------------------------------------------
 
 LOADS = 15
-SCALED = re.compile(r"^(w|ad|as|pd|ps)=([0-9.]+)$")
 
 
 def sense_load():
-    """sense_amp with every device LOADS times as wide in LOADS fingers."""
+    """sense_amp with every device given the multiplier LOADS."""
     source = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "sense_amp.spice")
     devices = []
     with open(source) as handle:
@@ -187,15 +186,16 @@ def sense_load():
                 devices.append(words)
     if not devices:
         raise SystemExit(f"write_netlists: no device in {source}")
+    if any(word.startswith(("m=", "mult=", "nf=")) for words in devices for word in words):
+        raise SystemExit(f"write_netlists: {source} already holds a multiplier or fingers")
     text = [BANNER.format(name="sense_load.inc", title="15 amplifiers as one, for the column bench")]
-    text.append(f"* spice/sense_amp.spice with every device {LOADS} times as wide in {LOADS} fingers\n")
+    text.append(f"* spice/sense_amp.spice with every device given the multiplier {LOADS}. The\n"
+                "* kit's models scale the corner threshold shift with a device's width, so\n"
+                "* each device keeps its own width, and mult gives it the mismatch of the\n"
+                f"* {LOADS} devices' whole area.\n")
     text.append(".subckt sense_load hi_n lo_n rbl refn sae vcas vddp vss\n")
     for words in devices:
-        scaled = []
-        for word in words:
-            match = SCALED.match(word)
-            scaled.append(f"{match.group(1)}={float(match.group(2)) * LOADS:g}" if match else word)
-        text.append(" ".join(scaled) + f" nf={LOADS}\n")
+        text.append(" ".join(words) + f" mult={LOADS} m={LOADS}\n")
     text.append(".ends\n")
     return "".join(text)
 

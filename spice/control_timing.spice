@@ -5,18 +5,19 @@
 * ------------------------------------------------------------------------------
 * Replica line load
 * ------------------------------------------------------------------------------
-* Eight nand3_1 gates with A and B high and C on the line, as one nand3 of
-* eight-finger devices. The eight copies switch together, so one device of
-* each kind stands for eight with the same per-finger size. Sizes and the zero
-* diffusion geometry are the kit cell's.
+* Eight nand3_1 gates with A and B high and C on the line, as one nand3 whose
+* devices carry the multiplier 8. The eight copies switch together, so one
+* device of each kind stands for eight. Finger sizes and the zero diffusion
+* geometry are the kit cell's, and mult gives each group the mismatch of its
+* whole area.
 
 .subckt replica_load high line vss vpwr
-xpa vpwr high out  vpwr sky130_fd_pr__pfet_01v8_hvt w=8   l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
-xpb out  high vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=8   l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
-xpc vpwr line out  vpwr sky130_fd_pr__pfet_01v8_hvt w=8   l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
-xna out  high mid  vss  sky130_fd_pr__nfet_01v8     w=5.2 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
-xnb mid  high foot vss  sky130_fd_pr__nfet_01v8     w=5.2 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
-xnc foot line vss  vss  sky130_fd_pr__nfet_01v8     w=5.2 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+xpa vpwr high out  vpwr sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
+xpb out  high vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
+xpc vpwr line out  vpwr sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
+xna out  high mid  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
+xnb mid  high foot vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
+xnc foot line vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
 .ends
 
 .subckt control_timing ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3

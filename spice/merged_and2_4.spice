@@ -5,16 +5,19 @@
 * Edit the script, not this file.
 
 * Each group of fingers with the same gate, bulk, size and pair of diffusion
-* nets is one device of that many fingers, so the circuit is the same and the
-* simulator evaluates one device where the kit netlist lists each finger. The
-* kit netlist gives no diffusion areas or perimeters, and they stay at zero.
+* nets is one finger with the multiplier m, so the simulator evaluates one
+* device where the kit netlist lists each finger. The kit's models scale the
+* corner threshold shift with the width of a device, so the fingers keep their
+* own width rather than becoming one wide device, and mult gives the group
+* the mismatch of its whole area. The kit netlist gives no diffusion areas or
+* perimeters, and they stay at zero.
 
 .subckt merged_and2_4 A B VGND VNB VPB VPWR X
 * 12 kit devices as 6
-x0 a_27_47# B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-x1 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-x2 a_110_47# B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-x3 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4 ad=0 as=0 pd=0 ps=0
-x4 a_27_47# A a_110_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-x5 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=4 ad=0 as=0 pd=0 ps=0
+x0 a_27_47# B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0 as=0 pd=0 ps=0
+x1 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0 as=0 pd=0 ps=0
+x2 a_110_47# B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0
+x3 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=4 m=4
+x4 a_27_47# A a_110_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0
+x5 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0 as=0 pd=0 ps=0 mult=4 m=4
 .ends

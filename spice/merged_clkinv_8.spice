@@ -5,12 +5,15 @@
 * Edit the script, not this file.
 
 * Each group of fingers with the same gate, bulk, size and pair of diffusion
-* nets is one device of that many fingers, so the circuit is the same and the
-* simulator evaluates one device where the kit netlist lists each finger. The
-* kit netlist gives no diffusion areas or perimeters, and they stay at zero.
+* nets is one finger with the multiplier m, so the simulator evaluates one
+* device where the kit netlist lists each finger. The kit's models scale the
+* corner threshold shift with the width of a device, so the fingers keep their
+* own width rather than becoming one wide device, and mult gives the group
+* the mismatch of its whole area. The kit netlist gives no diffusion areas or
+* perimeters, and they stay at zero.
 
 .subckt merged_clkinv_8 A VGND VNB VPB VPWR Y
 * 20 kit devices as 2
-x0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=12 ad=0 as=0 pd=0 ps=0
-x1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0 as=0 pd=0 ps=0
+x0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0 as=0 pd=0 ps=0 mult=12 m=12
+x1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
 .ends

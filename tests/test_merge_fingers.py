@@ -27,15 +27,17 @@ def test_parallel_fingers_become_one_device_of_their_total_width():
     nmos = [group for group in merged if group[4] == "sky130_fd_pr__nfet_01v8"][0]
     assert nmos[5] == pytest.approx(0.65) and nmos[7] == 2
     text = merge_fingers.write_cell("inv_2", ports, devices)
-    assert "w=1.3 l=0.15 nf=2" in text and "w=2 l=0.15 nf=2" in text
+    assert "w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=2 m=2" in text
+    assert "w=1 l=0.15 ad=0 as=0 pd=0 ps=0 mult=2 m=2" in text
 
 
 def test_series_devices_and_other_widths_stay_apart():
-    _, devices = merge_fingers.read_cell(kit_text(), "nokit__nand2_1")
+    ports, devices = merge_fingers.read_cell(kit_text(), "nokit__nand2_1")
     merged = merge_fingers.merge(devices)
     # the two pull-ups have different gates, and the 0.42 um finger differs in width
     assert len(merged) == 5
     assert all(group[7] == 1 for group in merged)
+    assert " m=" not in merge_fingers.write_cell("nand2_1", ports, devices)
 
 
 def test_missing_cell_fails():

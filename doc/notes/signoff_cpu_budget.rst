@@ -20,4 +20,9 @@ Time steps were left alone. A 1 ns or 2 ns largest step cut the column's iterati
 
 The whole sign-off now takes 188 CPU minutes with six jobs. With eight jobs each run takes more CPU. Two clean-clone CI runs of the same benches took 222 CPU minutes and 35 minutes on 8 cores, then 191 CPU minutes and 30 minutes, so the budget is met only at its edge. The three retention runs start only after the 55 column runs and then take 8 to 9 minutes by themselves, so they set the end of the run. The column bench, at 60 runs, is the place to cut next.
 
-With the drawn column, the output latch with equal loads and the guard, one clean-clone CI run took 34.2 minutes on 8 cores and about 203 CPU minutes, over the budget again. Its macro runs took 799 to 872 CPU-s against about 560 before. The extracted capacitors are not the main cause, because the column deck cut to 11 cycles took 22.3 CPU-s with them and 21.5 CPU-s without any of them. The macro inputs now change at the hold time after the rising edge, which costs about 8 % (777 against 717 CPU-s at tt), and the macro starts its accesses two edges later, after READY. The column deck now loads the shared nodes with the other 15 amplifiers drawn as one amplifier of 15-finger devices (the kit's models bin each finger, so a 60 um device in 15 fingers draws exactly 15 times the current of a 4 um one), which cut a column run from 117 to 100 CPU-s with every figure within 1.5 %. The rest of the rise in the macro run has not been traced, and the budget stays open.
+With the drawn column, the output latch with equal loads and the guard, one clean-clone CI run took 34.2 minutes on 8 cores and about 203 CPU minutes, over the budget again. Its macro runs took 799 to 872 CPU-s against about 560 before. The extracted capacitors are not the main cause, because the column deck cut to 11 cycles took 22.3 CPU-s with them and 21.5 CPU-s without any of them. The macro inputs now change at the hold time after the rising edge, which costs about 8 % (777 against 717 CPU-s at tt), and the macro starts its accesses two edges later, after READY. The column deck now loads the shared nodes with the other 15 amplifiers drawn as one amplifier, which cut a column run from 117 to 100 CPU-s with every figure within 1.5 % at tt. That amplifier was first drawn with 15-finger devices of 15 times the width, which is exact at tt but not at the other corners (see the note on merged fingers at the corners), and its devices now carry the multiplier 15. The rest of the rise in the macro run has not been traced.
+
+Two further changes brought the run back inside the budget. Each was measured at tt (column, macro) or ss (retention) with ngspice's rusage, under sign-off's start-up file, with other runs on the machine.
+
+- The kit's logic netlists list every finger of a cell as its own device, so a clkinv_8 is 20 transistors and a nor2_4 is 16. scripts/merge_fingers.py writes the multi-finger cells of the periphery and the bench drivers (inv_4, clkinv_8, nand2_2, nand2_4, nor2_4, and2_2, and2_4, and2b_4, buf_2, buf_4) with each group of parallel fingers as one finger of the same size with the multiplier m, and the eight nand3_1 loads of each replica predecode line are one nand3 whose devices carry the multiplier 8. The column testbench's 15 load amplifiers carry the multiplier 15 in the same way. The kit's mismatch parameter mult gives each group the mismatch of its whole area. The column run fell from 98 to about 76 CPU-s and the macro run from about 850 to about 740 s. A first version merged the fingers into one wide device of many fingers, which is not the same circuit at the corners (see the note on merged fingers at the corners).
+- The retention bench read all 16 words after the second wake, although its rows need only the first read. It now reads words 4 and 5 (a 0 and a 1 in every column) and checks the two stored nodes of all 256 cells at the end of the run, which shows the retention of every word without a read cycle for each. The run is 27 cycles instead of 41 and took about 340 CPU-s at ss instead of 514, with the same wake-up (60.9 against 60.7 ns) and sleep current (0.32 against 0.33 uA).

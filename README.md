@@ -272,12 +272,12 @@ The project's folders are listed below.
 
 | Path | Holds |
 |------|-------|
-| spice/ | one SPICE subcircuit per block. column.spice and wakesram.spice are written by scripts/write_netlists.py |
+| spice/ | one SPICE subcircuit per block. column.spice and wakesram.spice are written by scripts/write_netlists.py, and the merged_ cells (kit logic cells with their parallel fingers as single devices) by scripts/merge_fingers.py |
 | rtl/ | the wake sequencer in SystemVerilog and its Yosys script |
 | layout/ | the Magic script that draws the read column |
-| benches/ | the sign-off benches (macro, column, sense_offset, retention, column_alone), their shared fixture, and checkerboard.ic and sense_load.inc, which scripts/write_netlists.py writes |
+| benches/ | the sign-off benches (macro, column, sense_offset, retention, column_alone), their shared fixture, and checkerboard.ic, stored_nodes.inc and sense_load.inc, which scripts/write_netlists.py writes |
 | benches/blocks/ | block testbenches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER` |
-| scripts/ | the sequencer build, the netlist writer, the read-back measurement (readback.py), the convergence comparison (convergence.py) and the layout plot (plot_layout.py) |
+| scripts/ | the sequencer build, the netlist writer, the finger merge (merge_fingers.py), the read-back measurement (readback.py), the convergence comparison (convergence.py) and the layout plot (plot_layout.py) |
 | signoff/ | the macro's sign-off configuration, the drawn column's (column.toml), the copied locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the design review table and one note per design failure |
