@@ -38,41 +38,26 @@ xmclamp vcas enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * Wake boost
 * ------------------------------------------------------------------------------
-* About ten times IBIAS into ten copies of the diode, so the boosted level
-* lands near the final one at ss. The copies are separate 1 um devices, because
-* one wide device sits on a lower threshold and would pull the level down.
-* The PMOS feeds the copies rather than VCAS, because its channel charge at
-* turn-off would otherwise land on VCAS (about +17 mV at ss, 85 C). Width is
-* trimmed to centre the error between 0 and 85 C.
-xmbsrc   xdrain boost_n vddp  vddp sky130_fd_pr__pfet_01v8 w=4.1 l=0.5
-+ ad=1.189 as=1.189 pd=8.78 ps=8.78
-xmbsw    vcas   boost   xdrain vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmxdio0  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio1  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio2  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio3  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio4  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio5  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio6  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio7  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio8  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmxdio9  xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* About thirty times IBIAS into thirty copies of the diode, so the boosted
+* level lands near the final one at ss with three times the decoupling. The
+* copies keep the diode's 1 um width as one device with the multiplier,
+* because one wide device sits on a lower threshold and would pull the level
+* down. The PMOS feeds the copies rather than VCAS, because its channel charge
+* at turn-off would otherwise land on VCAS. Width is trimmed to centre the
+* error between 0 and 85 C at ss (10.6 mV low and 10.2 mV high).
+xmbsrc   xdrain boost_n vddp  vddp sky130_fd_pr__pfet_01v8 w=12.6 l=0.5
++ ad=3.654 as=3.654 pd=25.78 ps=25.78
+xmbsw    vcas   boost   xdrain vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmxdio   xdrain vcas    vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=30 m=30
 
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-* four 15 um2 gates rather than one long one, so the channel follows the kick
+* twelve 15 um2 gates rather than one long one, so the channel follows the
+* kick. Three times the first build's four halves the pull of 16 firing
+* cascodes (83 to 42 mV at ss) and with it the amplifier's starved decision.
 xmdec0  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdec1  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
@@ -80,5 +65,21 @@ xmdec1  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 xmdec2  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdec3  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec4  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec5  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec6  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec7  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec8  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec9  vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec10 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdec11 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

@@ -49,4 +49,16 @@ It was not kept because of the column testbench. At tt, with a 7.0 um dummy, 3 o
 3. Status
 ---------
 
-The amplifier is unchanged and the kick budget is not met. A charge-cancelling dummy needs a column testbench whose time step resolves the decision (about 3.5 times the column's CPU) before it can be judged by the function rows.
+The amplifier is unchanged. The bias block now carries three times the decoupling (twelve 10/1.5 um gates) with the wake boost scaled by three (30 diode copies, a 12.6/0.5 um PMOS), the first of the changes above with the wake error that it caused corrected. The sense_bias testbench (schematic, `signoff sim benches/blocks/sense.toml sense_bias --corner tt,ss,ff,sf,fs --samples 0`) then gives the figures below.
+
+======  ==============  ============  ======================
+Corner  VCAS kick, mV   Decision, ns  VCAS error at next SAE
+======  ==============  ============  ======================
+tt      47.7            0.63          2.2 mV
+ss      42.4            0.69          3.4 mV
+ff      55.2            0.55          2.0 mV
+sf      41.5            0.77          3.0 mV
+fs      47.6            0.65          3.0 mV
+======  ==============  ============  ======================
+
+The kick budget of 30 mV is still missed. The wake error at ss is 10.6 mV at 0 C (low) and 10.2 mV at 85 C (high), against the 10 mV budget, because the boost current and the final level move apart with temperature by about 21 mV with any decoupling above the first build's, and the boost width can only centre that spread. The faster decision shortens the access time (see the note on the access time).
