@@ -334,8 +334,11 @@ by the second review of the guard.
      - Not met after three recorded attempts (more decoupling broke the wake
        settling budget, a smaller cascode slowed the decision, and a charge
        cancellation that met the budget made three column samples misread
-       inside one coarse time step). The VCAS error at the next SAE is below
-       5 mV, and the access time keeps its margin.
+       inside one coarse time step). The bias block now carries three times
+       the decoupling with the wake boost scaled with it, which halves the
+       kick to 42 to 55 mV and the decision to 0.55 to 0.77 ns, and leaves
+       the wake error at ss at 10.6 mV against its 10 mV budget. The VCAS
+       error at the next SAE is below 5 mV.
      - sense_bias block testbench; design note on the VCAS kick
    * - 35
      - A reset synchroniser on the free-running clock would cost about 2.5 uA
@@ -442,10 +445,11 @@ Each has a design note with its cause and fix.
        minutes, against 200 for CI.
      - high
      - Shorter retention sleep, bypass in the column and macro decks, saved
-       vectors only, and the column's 15 load amplifiers drawn as one of
-       15-finger devices. With the drawn column and the guard a clean-clone
-       CI run took 34.2 minutes and about 203 CPU minutes, so the budget is
-       missed and stays open.
+       vectors only, the column's 15 load amplifiers drawn as one, the kit
+       logic cells' parallel fingers as one device with the multiplier m,
+       and a retention bench that reads two words after the wake and checks
+       every stored node. The clean-clone CI run of commit cbb55fe took
+       24.5 minutes and about 157 CPU minutes, inside the budget.
      - CPU and memory table in README; design note on the sign-off CPU budget
    * - On the first drawn column the amplifier decided about twice as slowly
        as on the schematic (held read 1.80 against 1.00 ns at tt, latch
@@ -493,7 +497,9 @@ Each has a design note with its cause and fix.
      - medium
      - A truncation tolerance of 2 brings every figure into agreement at
        1.4 to 1.6 times the CPU, which the CI budget cannot carry, so it is
-       not applied and the disagreement stays open.
+       not applied and the disagreement stays open. On the drawn column with
+       the merged cells only the kick disagrees (29.7 against 36.7 mV), and
+       the macro has not been run against its reference again.
      - convergence target; design note on the time step at the sense edge
    * - In the column's mismatch samples at ss the discharging margin fell to
        75 mV (sample 3) against the plan's 150 mV, on the drawn column. SAE
@@ -501,8 +507,31 @@ Each has a design note with its cause and fix.
        samples, because the SAE delay's current sink and mirror are
        minimum-length devices whose mismatch moves the ramp current.
      - high
-     - Not fixed yet. The sink and mirror devices of sae_delay and the bias
-       diode they copy need a larger gate area at the same ratio, and the
-       ramp capacitance retuned to the same typical delay. Every read of every
-       sample is still correct.
+     - Every device of the SAE delay's mirror is four repeated copies of its
+       first size, with the ramp capacitances retuned, so the delay keeps its
+       tracking (within 4 % at the corners and crossings) and its spread at
+       ss falls from 0.82 to 0.44 ns. The least discharging margin in the 50
+       samples is 273 mV (ss) and the least held margin 209 mV (ff). The
+       rest of the spread comes from the bias diode.
      - column bench, fall_margin_mv in every sample
+   * - The kit logic cells' parallel fingers were first merged into one wide
+       device of many fingers to save CPU. The kit scales the corner
+       threshold shift with the device width, so at ss such a device drew
+       6.9 % more current than its fingers.
+     - medium
+     - Each group of fingers is one finger of its own width with the
+       multiplier m and the mismatch parameter mult, exactly the fingers'
+       current at every corner. The column's figures at tt and ss match the
+       kit netlists within 0.3 %.
+     - column bench at tt and ss; design note on merged fingers at the
+       corners
+   * - The access time stayed over the plan's 4.8 ns (5.74 ns at sf). The
+       amplifier is starved by the VCAS kick for its whole decision, the kit
+       inverters ahead of the latch wait for the slow tail of its output,
+       and the first read after a run of writes starts on a lower VCAS.
+     - medium
+     - Three times the VCAS decoupling, with the SAE delay's new mirror in
+       the same run, cut the access time to 5.23 ns at ss and 5.22 ns at sf.
+       Faster inverters ahead of the latch need the column redrawn, and the
+       budget stays open.
+     - macro bench access_ns; design note on the access time

@@ -32,3 +32,7 @@ The first read after writes starts on a lower VCAS. Each fall of SAE kicks VCAS 
 -----------
 
 The first change is three times the VCAS decoupling with the wake boost scaled with it, in the bias block. In the column testbench at sf it cut the time after SAE from 2.34 to 1.74 ns on the held read and from 2.16 to 1.77 ns on the discharging read.
+
+In the clean-clone sign-off run that followed (the SAE delay's mirror of four repeated copies was changed in the same step), the macro's access time was 4.45, 5.23, 3.65, 5.22 and 4.42 ns at tt, ss, ff, sf and fs, against 4.52, 5.67, 3.99, 5.74 and 4.93 ns before. The budget of 4.8 ns is still missed at ss and sf.
+
+Two further changes are open. Inverters with a standard-threshold PMOS in place of the kit inv_1 ahead of the latch cut 0.27 ns from the held read and 0.2 ns from the clear path in a copy of the column testbench at sf, and a nor2_2 for the latch's set gate about 0.1 to 0.2 ns from a falling DOUT. Both sit in the drawn column and need the layout redrawn and matched again. The first-read penalty needs the VCAS error at the next edge removed, which is the charge cancellation of the note on the VCAS kick.

@@ -26,3 +26,5 @@ Two further changes brought the run back inside the budget. Each was measured at
 
 - The kit's logic netlists list every finger of a cell as its own device, so a clkinv_8 is 20 transistors and a nor2_4 is 16. scripts/merge_fingers.py writes the multi-finger cells of the periphery and the bench drivers (inv_4, clkinv_8, nand2_2, nand2_4, nor2_4, and2_2, and2_4, and2b_4, buf_2, buf_4) with each group of parallel fingers as one finger of the same size with the multiplier m, and the eight nand3_1 loads of each replica predecode line are one nand3 whose devices carry the multiplier 8. The column testbench's 15 load amplifiers carry the multiplier 15 in the same way. The kit's mismatch parameter mult gives each group the mismatch of its whole area. The column run fell from 98 to about 76 CPU-s and the macro run from about 850 to about 740 s. A first version merged the fingers into one wide device of many fingers, which is not the same circuit at the corners (see the note on merged fingers at the corners).
 - The retention bench read all 16 words after the second wake, although its rows need only the first read. It now reads words 4 and 5 (a 0 and a 1 in every column) and checks the two stored nodes of all 256 cells at the end of the run, which shows the retention of every word without a read cycle for each. The run is 27 cycles instead of 41 and took about 340 CPU-s at ss instead of 514, with the same wake-up (60.9 against 60.7 ns) and sleep current (0.32 against 0.33 uA).
+
+With both changes, the tripled VCAS decoupling and the SAE delay's four-copy mirror, the clean-clone CI run of commit cbb55fe took 24.5 minutes on 8 cores and about 157 CPU minutes, inside the budget. Its three retention runs still run alone at the end, after the 55 column runs, because the rows are taken in the locked order.

@@ -21,7 +21,7 @@ The blocks and their supplies are shown below.
 
 ## 2. Results
 
-The figures of sections 2.1 to 2.3 and 2.6 come from one clean-clone run of `.ci/run` (fresh clone, empty HOME) on commit 7205d92, which ran pytest (66 passed) and then `signoff run` on signoff/wakesram.toml and signoff/column.toml. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The macro, column and retention benches simulate the drawn column from its extraction (capacitance only) and every other block from its schematic, so their figures come from the extracted column. The sense_offset bench and the block testbenches simulate schematics only. The commit after it changes only documents and one procedure of the layout script, after which the column's extraction was compared and found identical.
+The figures of sections 2.1 to 2.3 and 2.6 come from one clean-clone run of `.ci/run` (fresh clone, empty HOME) on commit cbb55fe, which ran pytest (75 passed) and then `signoff run` on signoff/wakesram.toml and signoff/column.toml. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The macro, column and retention benches simulate the drawn column from its extraction (capacitance only) and every other block from its schematic, so their figures come from the extracted column. The kit's multi-finger logic cells are simulated with each group of parallel fingers as one finger with the multiplier m (spice/merged_*.spice, written by scripts/merge_fingers.py), which is the same circuit at every corner. The sense_offset bench and the block testbenches simulate schematics only.
 
 ### 2.1 Sign-off rows
 
@@ -32,13 +32,13 @@ The rows of the specification are listed in the following table. The last line f
 | function_tt, bit errors at tt | 0 | 0 | tt | met |
 | function, bit errors | 0 | 0 | every corner | met |
 | function_mismatch, bit errors of one column, 10 samples a corner | 0 | 0 | all 50 samples | met |
-| access_time | <= 6 ns | 5.74 ns | sf | met |
-| bitline_difference | >= 120 mV | 1130 mV | fs | met |
-| sense_offset_sigma, 30 samples | <= 8 mV | 4.76 mV | tt | met |
-| wake_up | <= 80 ns | 60.7 ns | ss, 0 C | met |
+| access_time | <= 6 ns | 5.23 ns | ss | met |
+| bitline_difference | >= 120 mV | 1212 mV | fs | met |
+| sense_offset_sigma, 30 samples | <= 8 mV | 4.85 mV | tt | met |
+| wake_up | <= 80 ns | 60.3 ns | ss, 0 C | met |
 | sleep_current | <= 6 uA | 0.87 uA | ff | met |
 | sleep_current_stretch (stretch) | <= 2 uA | 0.87 uA | ff | met |
-| read_energy | <= 12 pJ | 9.72 pJ | tt | met |
+| read_energy | <= 12 pJ | 10.32 pJ | tt | met |
 | model_swing | <= 10 % | no bench | | pending, model not built |
 | model_error_rate (stretch) | < 1e-9 | no bench | | not measured, model not built |
 | sequencer rows (5) | | no bench | | pending, not built |
@@ -52,34 +52,35 @@ The figures of the sign-off benches in the same run are listed below. Errors are
 | Figure (bench) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Bit errors (macro) | 0 | 0 | 0 | 0 | 0 |
-| Access time, ns (macro) | 4.52 | 5.67 | 3.99 | 5.74 | 4.93 |
-| Read energy, pJ (macro) | 9.72 | 7.61 | 13.07 | 7.52 | 8.13 |
-| SAE delay from CLK, ns (macro) | 2.88 | 3.36 | 2.70 | 3.10 | 2.92 |
-| WLEN margin after predecode, ns (macro) | 0.415 | 0.664 | 0.318 | 0.516 | 0.534 |
+| Access time, ns (macro) | 4.45 | 5.23 | 3.65 | 5.22 | 4.42 |
+| Read energy, pJ (macro) | 10.32 | 8.07 | 13.83 | 7.88 | 8.70 |
+| SAE delay from CLK, ns (macro) | 2.83 | 3.41 | 2.58 | 3.09 | 2.89 |
+| WLEN margin after predecode, ns (macro) | 0.410 | 0.659 | 0.297 | 0.515 | 0.536 |
 | Bit errors, nominal (column) | 0 | 0 | 0 | 0 | 0 |
-| RBL difference at SAE, mV (column) | 1797 | 1244 | 1958 | 1615 | 1130 |
-| Held margin, mV (column) | 230 | 232 | 214 | 234 | 233 |
-| Discharging margin, mV (column) | 1497 | 973 | 1667 | 1332 | 860 |
-| Differential kick, mV (column) | 30 | 31 | 31 | 31 | 30 |
+| RBL difference at SAE, mV (column) | 1782 | 1371 | 1949 | 1602 | 1212 |
+| Held margin, mV (column) | 226 | 232 | 211 | 224 | 233 |
+| Discharging margin, mV (column) | 1496 | 1096 | 1655 | 1335 | 936 |
+| Differential kick, mV (column) | 44 | 45 | 27 | 37 | 39 |
 | Bit errors, 10 samples (column) | 0 | 0 | 0 | 0 | 0 |
-| Least RBL difference, mV (column samples) | 1375 | 317 | 1911 | 947 | 482 |
-| Least held margin, mV (column samples) | 216 | 231 | 213 | 231 | 231 |
-| Least discharging margin, mV (column samples) | 1098 | 75 | 1600 | 680 | 235 |
-| Largest differential kick, mV (column samples) | 50 | 41 | 54 | 45 | 40 |
+| Least RBL difference, mV (column samples) | 1386 | 528 | 1849 | 978 | 549 |
+| Least held margin, mV (column samples) | 218 | 228 | 209 | 229 | 230 |
+| Least discharging margin, mV (column samples) | 1107 | 273 | 1563 | 705 | 290 |
+| Largest differential kick, mV (column samples) | 55 | 56 | 42 | 58 | 51 |
 
-The retention bench runs where its rows ask, and its figures are listed in the next table. Sleep current is averaged over the last 0.2 us before the second release. VCAS settling is the time from BIAS_EN to VCAS staying within 10 mV of its value just before the next SAE.
+The retention bench runs where its rows ask, and its figures are listed in the next table. It reads words 4 and 5 after the second wake, so every column returns a 0 and a 1, and checks both stored nodes of all 256 cells at the end of the run (lost cells). Sleep current is averaged over the last 0.2 us before the second release. VCAS settling is the time from BIAS_EN to VCAS staying within 10 mV of its value just before the next SAE.
 
 | Figure (retention) | ss, 0 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|
 | Bit errors | 0 | 0 | 0 |
-| Wake-up, ns | 60.7 | 60.6 | 59.2 |
-| Sleep current, uA | 0.33 | 0.35 | 0.87 |
-| VCAS settling after BIAS_EN, ns | 10.4 | 19.8 | 32.8 |
+| Lost cells | 0 | 0 | 0 |
+| Wake-up, ns | 60.3 | 60.0 | 58.5 |
+| Sleep current, uA | 0.33 | 0.34 | 0.87 |
+| VCAS settling after BIAS_EN, ns | 8.5 | 19.8 | 36.3 |
 | VDDP at the first release, mV | -0.1 | -0.1 | 0.0 |
 
-The sense_offset bench gave a sigma of 4.76 mV and a mean of -2.02 mV from 30 samples at tt. Outside sign-off, 30 samples each gave 4.61 mV at ss and 5.13 mV at ff (schematic, `signoff sim ... sense_offset --samples 30`). The output latch's state moves the nominal offset by less than 0.1 mV at tt, ss and ff.
+The sense_offset bench gave a sigma of 4.85 mV and a mean of 0.22 mV from 30 samples at tt. Outside sign-off, on the circuits before the bias block's decoupling was tripled, 30 samples each gave 4.61 mV at ss and 5.13 mV at ff (schematic, `signoff sim ... sense_offset --samples 30`). The output latch's state moves the nominal offset by less than 0.1 mV at tt, ss and ff.
 
-The plan's budgets hold for the offset sigma (6 mV), the WLEN margin (0.2 ns), the held margin in every sample (150 mV), the VCAS settling at ss (20 ns) and the guard (section 2.4). They are missed for the access time (4.8 ns, 5.74 ns at sf), the read energy (8 pJ at tt, 9.72 pJ), the VCAS kick (30 mV, section 2.7) and the discharging margin in the mismatch samples (150 mV, 75 mV in sample 3 at ss). The drawn column's sense nodes slowed the amplifier and added switched capacitance, which costs the access time and the energy. The discharging margin follows the spread of the SAE delay between samples: at ss, SAE fired from 32.48 ns (sample 3) to 34.20 ns (sample 8) after the same edge, because the delay's current sink and mirror are minimum-length devices. At ff the read energy is 13.07 pJ, over the 12 pJ that the specification sets at tt only. These misses are entered in the design review table. Every read of every sample was still correct.
+The plan's budgets hold for the offset sigma (6 mV), the WLEN margin (0.2 ns), the held and the discharging margin in every sample (150 mV), the VCAS settling at ss (20 ns) and the guard (section 2.4). The SAE delay's mirror is four repeated copies of each device, which halved its spread between samples and raised the least discharging margin at ss from 75 to 273 mV (design note on the SAE delay spread). The budgets are missed for the access time (4.8 ns, 5.23 ns at ss), the read energy (8 pJ at tt, 10.32 pJ), the VCAS kick (30 mV, section 2.7) and the VCAS error after wake at ss (10 mV, 10.6 mV at 0 C). The bias block's tripled decoupling cut the access time at sf from 5.74 to 5.22 ns, and the rest of the miss is set by the amplifier's decision and the output latch's inverters (design note on the access time). At ff the read energy is 13.83 pJ, over the 12 pJ that the specification sets at tt only. These misses are entered in the design review table and on the pending list.
 
 ### 2.3 Column layout
 
@@ -140,29 +141,29 @@ Four figures disagree, and every row figure and bit agrees. The cause is one tim
 
 ### 2.6 CPU time and memory
 
-Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 10 s during the CI run of section 2.1, so each time is short by up to 10 s. The whole of `.ci/run` took 34.2 minutes (2,049 s) on 8 cores and about 203 CPU minutes summed over its simulations. That misses the budget of 30 minutes and 200 CPU minutes, which stays open. The runs are listed below.
+Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 10 s during the CI run of section 2.1, so each time is short by up to 10 s and runs shorter than 10 s are partly missed. The whole of `.ci/run` took 24.5 minutes (1,467 s) on 8 cores and about 157 CPU minutes summed over its simulations (154 sampled, and about 3 for the short sense_offset and column_alone runs), inside the budget of 30 minutes and 200 CPU minutes. The spec check of signoff/wakesram.toml took 1,365 s and its planted fault 79 s. The runs are listed below.
 
 | Bench | Runs | CPU of one run, s | CPU in all, s | Peak memory of one run |
 |---|---|---|---|---|
-| macro | 5 | 799 to 872 | 4,172 | 3.79 GB |
-| column (nominal and samples) | 55 | 79 to 127, mean 107 | 5,865 | 0.91 GB |
-| column, planted fault | 5 | 91 to 101 | 467 | 0.91 GB |
-| retention | 3 | 514 to 592 | 1,658 | 3.79 GB |
-| sense_offset | 30 | about 3.5 (sampled runs 0 to 4) | about 105 | 0.19 GB |
+| macro | 5 | 740 to 802 | 3,842 | 3.46 GB |
+| column (nominal and samples) | 55 | 55 to 119, mean 76 | 4,166 | 0.72 GB |
+| column, planted fault | 5 | 67 to 77 | 343 | 0.72 GB |
+| retention | 3 | 267 to 308 | 873 | 3.46 GB |
+| sense_offset | 30 | about 3.5 | about 105 | 0.18 GB |
 | column_alone (column.toml, with its fault) | 10 | about 5.5 | about 55 | 0.20 GB |
 
 The nominal runs at each corner are listed below, with their accepted time points.
 
 | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| macro, CPU-s | 850 | 831 | 820 | 872 | 799 |
-| macro, time points | 7,058 | 6,765 | 7,185 | 7,057 | 6,941 |
-| column nominal, CPU-s | 123 | 112 | 107 | 97 | 96 |
-| column nominal, time points | 7,017 | 6,579 | 6,847 | 6,677 | 6,791 |
+| macro, CPU-s | 792 | 761 | 747 | 802 | 740 |
+| macro, time points | 7,100 | 6,799 | 7,102 | 7,088 | 6,911 |
+| column nominal, CPU-s | 63 | 73 | 71 | 70 | 57 |
+| column nominal, time points | 6,834 | 6,528 | 6,788 | 6,611 | 6,626 |
 
-The retention runs took 514 CPU-s and 3,730 time points at ss and 0 C, 552 CPU-s and 3,664 points at ss and 85 C, and 592 CPU-s and 3,929 points at ff. No corner takes far longer than the others.
+The retention runs took 308 CPU-s and 2,204 time points at ss and 0 C, 298 CPU-s and 2,196 points at ss and 85 C, and 267 CPU-s and 2,332 points at ff. No corner takes far longer than the others.
 
-The macro run rose from about 560 to 830 CPU-s with the drawn column, the new output latch and the guard. The extracted capacitors are not the main cause: the column testbench cut to 11 cycles took 22.3 CPU-s with them and 21.5 CPU-s with every one of them removed. The inputs at the hold time cost about 8 % more than inputs at the falling edge (777 against 717 CPU-s at tt). The column testbench loads VCAS, VREF and SAE with the other 15 amplifiers drawn as one amplifier of 15-finger devices, which cut its CPU by 15 % with every figure within 1.5 % of 15 separate amplifiers. A truncation tolerance that would bring the convergence target into agreement costs 1.4 to 1.6 times as much (section 2.5). The five macro runs and the three retention runs hold 3.8 GB each, and of eight jobs at most five are macro-size at once.
+Against the run before (34.2 minutes, about 203 CPU minutes), two changes made the difference. The kit's multi-finger logic cells in the periphery and the bench drivers are simulated with each group of parallel fingers as one finger with the multiplier m, which cut a column run by about a fifth and a macro run by about a tenth. The retention bench reads two words after the second wake instead of sixteen and checks every stored node, which cut it from 41 to 27 cycles. The three retention runs still start last and run alone at the end, because the rows are taken in the locked order. A truncation tolerance that would bring the convergence target into agreement costs 1.4 to 1.6 times as much (section 2.5). The five macro runs and the three retention runs hold 3.5 GB each, and of eight jobs at most five are macro-size at once.
 
 ### 2.7 Block testbenches
 
