@@ -363,7 +363,7 @@ by the second review of the guard.
        edge.
      - medium
      - The ISO gate replaces the clock buffer's first stage, so no stage is
-       added. CLK to the periphery clock is 183 ps at ss and 103 ps at ff.
+       added. CLK to the periphery clock is 187 ps at ss and 105 ps at ff.
        The hold time to be stated is 0.5 ns, and the macro bench changes
        every input 0.5 ns after the CLK edge at every corner.
      - macro bench at all five corners; top_control block testbench
@@ -497,9 +497,10 @@ Each has a design note with its cause and fix.
      - medium
      - A truncation tolerance of 2 brings every figure into agreement at
        1.4 to 1.6 times the CPU, which the CI budget cannot carry, so it is
-       not applied and the disagreement stays open. On the drawn column with
-       the merged cells only the kick disagrees (29.7 against 36.7 mV), and
-       the macro has not been run against its reference again.
+       not applied and the disagreement stays open. On the drawn column
+       with the circuits of commit cbb55fe the held margin (-2.7 %) and the
+       kick (43.7 against 56.2 mV) disagree, and the macro has not been run
+       against its reference again.
      - convergence target; design note on the time step at the sense edge
    * - In the column's mismatch samples at ss the discharging margin fell to
        75 mV (sample 3) against the plan's 150 mV, on the drawn column. SAE

@@ -35,3 +35,5 @@ reference                                       3.936        0.368        7.690
 ======================================  ======  ===========  ===========  ==========
 
 A truncation tolerance of 2 with a 2 ns print step brings every figure of both decks within the convergence bounds (macro times within 6 ps, column figures within 0.3 % except the kick at +2.8 %). It costs 1.4 times the CPU of the column deck and 1.6 times that of the macro deck. Applied to the sign-off, that is about 270 CPU minutes against the budget of 200, so it is not applied, and sign-off stays at ngspice's default truncation tolerance. The four figures that disagree are diagnostics and plan budgets, not rows of the specification, and each keeps a margin far wider than its disagreement (held margin 243 mV against 150 mV, WLEN margin 0.41 ns against 0.2 ns, access 3.90 ns against 6 ns). The convergence target still reports them as failing.
+
+On the drawn column with the merged logic cells, the tripled VCAS decoupling and the four-copy SAE delay mirror (circuits of commit cbb55fe), the column part of the convergence target gave a held margin of 226.4 against 232.6 mV (-2.7 %) and a kick of 43.7 against 56.2 mV, and every other column figure within 1.3 %. The macro's reference run was not repeated.

@@ -109,27 +109,29 @@ While ISO is high the periphery must not act, whatever VDDP does. Always-on 4 um
 | Figure (seq_ramp, schematic) | ss 0 C, cold | ss 0 C, warm | ff 85 C, cold | ff 85 C, warm | Limit |
 |---|---|---|---|---|---|
 | VDDP at the start, V | 0 | 0.70 | 0 | 0.70 | |
-| Highest wordline while ISO is high, mV | 6.7 | 3.6 | 9.2 | 3.8 | 50 |
-| Highest RWLEN, mV | 10.0 | 7.4 | 17.8 | 9.6 | |
-| Highest periphery clock, % of VDDP | 2.2 | 1.2 | 2.4 | 1.5 | 10 |
+| Highest wordline while ISO is high, mV | 6.6 | 3.5 | 9.1 | 3.8 | 50 |
+| Highest RWLEN, mV | 10.0 | 7.3 | 17.6 | 9.5 | |
+| Highest periphery clock, % of VDDP | 2.5 | 1.3 | 2.8 | 1.6 | 10 |
 | Flops clocked by the ramp | 0 | 0 | 0 | 0 | 0 |
 | Cells changed | 0 | 0 | 0 | 0 | 0 |
 
-On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock to VDDP, and clocked 48 flops. CLK reaches the periphery clock 183 ps after it at ss (103 ps at ff), 48 ps sooner than through the first build's clkbuf_8, so the input hold time to be stated in the datasheet is 0.5 ns, and the macro bench changes every input 0.5 ns after each rising edge at every corner. The sequencer releases RESET_N through two flops on its gated clock, held open until the release has passed, and a state that is not one-hot drops READY and returns to ISOLATED. The seq_reset block testbench released RESET_N at 21 points from -0.99 to +1.01 ns around a CLK edge at every corner and crossing, and every state stayed one-hot. The Icarus testbench forces all 12 states that are not one-hot and releases a reset with SLEEP high, and four mutant designs must fail it. The retention bench starts with RESET_N released while SLEEP is high.
+On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock to VDDP, and clocked 48 flops. CLK reaches the periphery clock 187 ps after it at ss (105 ps at ff), about 45 ps sooner than through the first build's clkbuf_8, so the input hold time to be stated in the datasheet is 0.5 ns, and the macro bench changes every input 0.5 ns after each rising edge at every corner. The sequencer releases RESET_N through two flops on its gated clock, held open until the release has passed, and a state that is not one-hot drops READY and returns to ISOLATED. The seq_reset block testbench released RESET_N at 21 points from -0.99 to +1.01 ns around a CLK edge at every corner and crossing, and every state stayed one-hot. The Icarus testbench forces all 12 states that are not one-hot and releases a reset with SLEEP high, and four mutant designs must fail it. The retention bench starts with RESET_N released while SLEEP is high.
 
 ### 2.5 Convergence
 
-`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. It was last run on commit 466dc33, before the column was drawn. The macro's reference run, which needs about two hours on one core, has not been completed. In its place the macro deck of the same commit was run once at tt with reltol=1e-4, the default step and no bypass (ngspice directly under sign-off's start-up file, 1,553 CPU-s). The figures are listed below.
+`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. Its column part was run on the circuits of commit cbb55fe (those of section 2.1) with `python3 scripts/convergence.py --folder build/conv_col2 column`, on the extracted column. The macro's reference run, which needs about two hours on one core, has not been made on the drawn column. The column figures are listed below.
 
 | Figure (column, tt) | Sign-off | Reference | Difference | Agrees |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | yes |
-| RBL difference, mV | 1807.3 | 1813.6 | -0.35 % | yes |
-| Held margin, mV | 243.3 | 248.3 | -2.03 % | no |
-| Discharging margin, mV | 1539.4 | 1556.0 | -1.07 % | yes |
-| Differential kick, mV | 53.3 | 75.3 | -29.2 % | no |
+| RBL difference, mV | 1782.0 | 1801.2 | -1.07 % | yes |
+| Held margin, mV | 226.4 | 232.6 | -2.69 % | no |
+| Discharging margin, mV | 1496.1 | 1515.0 | -1.25 % | yes |
+| Differential kick, mV | 43.7 | 56.2 | -22.3 % | no |
 
-| Figure (macro, tt) | Sign-off | reltol=1e-4 | Difference | Agrees |
+On commit 466dc33, before the column was drawn, the macro deck was run once at tt with reltol=1e-4, the default step and no bypass (ngspice directly under sign-off's start-up file, 1,553 CPU-s). Its figures are listed below.
+
+| Figure (macro, tt, commit 466dc33) | Sign-off | reltol=1e-4 | Difference | Agrees |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | yes |
 | Access time, ns | 3.903 | 3.936 | -32 ps | no |
@@ -137,7 +139,7 @@ On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock 
 | SAE delay, ns | 2.788 | 2.780 | +8 ps | yes |
 | WLEN margin, ns | 0.413 | 0.368 | +44 ps | no |
 
-Four figures disagree, and every row figure and bit agrees. The cause is one time step that spans the whole rise of SAE at the default truncation tolerance, which the design note on the time step at the sense edge shows. Device bypass is not the cause (without it the column figures move by less than 0.6 %). A truncation tolerance of 2 with a 2 ns print step brings every column figure within 0.3 % of the reference (the kick within 2.8 %) and the macro's times within 6 ps, at 1.4 times the CPU of the column deck and 1.6 times that of the macro deck. That would take the sign-off to about 270 CPU minutes, so sign-off stays at the default, and the disagreement stays open. The convergence target has not been run on the drawn column.
+The held margin and the kick of the column, and the access time and WLEN margin of the macro, disagree, while every row figure and bit agrees. The cause is one time step that spans the whole rise of SAE at the default truncation tolerance, which the design note on the time step at the sense edge shows. Device bypass is not the cause (without it the column figures move by less than 0.6 %). A truncation tolerance of 2 with a 2 ns print step brought every column figure within 0.3 % of the reference (the kick within 2.8 %) and the macro's times within 6 ps on commit 466dc33, at 1.4 times the CPU of the column deck and 1.6 times that of the macro deck, which the CI budget cannot carry beside the rest. Sign-off stays at the default, and the disagreement stays open.
 
 ### 2.6 CPU time and memory
 
@@ -167,7 +169,7 @@ Against the run before (34.2 minutes, about 203 CPU minutes), two changes made t
 
 ### 2.7 Block testbenches
 
-The block testbenches hold one block or a small group with its real loads, on the schematic (the drawn column is not in them). Their figures below come from `make crossings CROSSINGS="tt ss ff sf fs"` on the circuits of commit 6376e4f, which runs every block testbench once at each sign-off corner. The budgets are the plan's own, not rows of the specification.
+The block testbenches hold one block or a small group with its real loads, on the schematic (the drawn column is not in them). Their figures below come from `make crossings CROSSINGS="tt ss ff sf fs ss_cold_hv ss_hot ff_hot_lv ff_cold ss_rc_low ff_rc_high"` on the circuits of commit cbb55fe, which runs every block testbench once at each sign-off corner and crossing. The budgets are the plan's own, not rows of the specification.
 
 | Figure (testbench) | tt | ss | ff | sf | fs | Budget |
 |---|---|---|---|---|---|---|
@@ -177,30 +179,30 @@ The block testbenches hold one block or a small group with its real loads, on th
 | Cell write, ns (array_write) | 0.040 | 0.056 | 0.030 | 0.041 | 0.064 | <= 3 at sf |
 | RBL precharge from 0 V, ns (array_precharge) | 0.29 | 0.43 | 0.22 | 0.40 | 0.31 | <= 5 at ss |
 | Wordline rise, ns (array_wordline) | 0.114 | 0.132 | 0.093 | 0.123 | 0.131 | <= 0.6 at ss |
-| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.55 | 0.56 | 0.50 | 0.63 | 0.57 | <= 0.5 at ss |
+| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.51 | 0.53 | 0.47 | 0.59 | 0.54 | <= 0.5 at ss |
 | C_REFN against C_RBL, % (sense_refcap) | -8.0 | -3.0 | -7.2 | -2.7 | -1.5 | within 10 |
 | Differential kick at release, mV (sense_refcap) | 7.5 | 10.4 | -7.7 | 9.4 | 9.1 | <= 15 |
-| VCAS kick of 16 amplifiers, mV (sense_bias) | 90 | 83 | 103 | 74 | 96 | <= 30 |
-| Decision with 16 amplifiers, ns (sense_bias) | 0.89 | 0.94 | 0.77 | 1.11 | 0.86 |  |
-| VCAS error 20 ns after wake, mV (sense_bias) | 38.0 | 9.8 | 77.2 | 15.5 | 18.4 | <= 10 at ss |
-| SAE delay from the buffered clock, ns (sense_delay) | 2.60 | 2.98 | 2.47 | 2.73 | 2.69 | within 20 % of tt |
+| VCAS kick of 16 amplifiers, mV (sense_bias) | 48 | 42 | 55 | 41 | 47 | <= 30 |
+| Decision with 16 amplifiers, ns (sense_bias) | 0.63 | 0.69 | 0.55 | 0.77 | 0.65 |  |
+| VCAS error 20 ns after wake, mV (sense_bias) | 40.3 | 10.6 | 79.9 | 16.6 | 23.5 | <= 10 at ss |
+| SAE delay from the buffered clock, ns (sense_delay) | 2.59 | 3.05 | 2.40 | 2.72 | 2.66 | within 20 % of tt |
 | WLEN margin after predecode, ns (top_control) | 0.39 | 0.59 | 0.28 | 0.43 | 0.50 | >= 0.2 |
 | Output latch set, ns (top_output) | 0.34 | 0.56 | 0.26 | 0.54 | 0.37 |  |
 | VDDP to 95 % after HDR_N, ns (seq_wake) | 2.2 | 3.0 | 1.7 | 2.5 | 2.8 | <= 20 at ss |
 | Sequencer and header asleep, uA (seq_wake) | 0.35 | 0.31 | 0.40 | 0.31 | 0.33 | <= 1.5 at ff |
 | Header drop at 1 mA, mV (seq_header) | 6.6 | 8.4 | 5.8 | 8.6 | 7.3 | <= 10 |
 | Header off current, uA (seq_header) | 5.7e-05 | 2.2e-05 | 0.0037 | 2.6e-05 | 0.0032 | <= 0.5 at ff |
-| Highest wordline in the cold ramp, mV (seq_ramp) | 7.5 | 6.7 | 9.2 | 5.5 | 8.8 | <= 50 |
-| Highest wordline in the warm ramp, mV (seq_ramp) | 3.6 | 3.6 | 3.8 | 3.3 | 2.9 | <= 50 |
-| Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.2 | 2.2 | 2.4 | 1.9 | 2.3 | <= 10 |
-| Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.3 | 1.2 | 1.5 | 1.0 | 1.3 | <= 10 |
+| Highest wordline in the cold ramp, mV (seq_ramp) | 7.4 | 6.6 | 9.1 | 5.5 | 8.8 | <= 50 |
+| Highest wordline in the warm ramp, mV (seq_ramp) | 3.6 | 3.5 | 3.8 | 3.3 | 2.9 | <= 50 |
+| Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.5 | 2.5 | 2.8 | 2.1 | 2.5 | <= 10 |
+| Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.5 | 1.3 | 1.6 | 1.1 | 1.4 | <= 10 |
 | Reset releases not one-hot, of 21 (seq_reset) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Four budgets of the plan are missed. The cascode on the tail switch pulls VCAS by 74 to 103 mV when 16 amplifiers fire, which stretches the decision to 0.77 to 1.11 ns, and the two-amplifier decision at ss takes 0.56 ns against 0.5 ns. Three attempts to cut the kick are recorded in the design note on the VCAS kick. The wake boost leaves VCAS 15 to 77 mV high 20 ns after wake at every corner but ss, where the budget applies, so the first read after a wake runs with a slightly faster SAE, and the retention bench reads every word correctly after it.
+Four budgets of the plan are missed. The cascode on the tail switch pulls VCAS by 41 to 55 mV when 16 amplifiers fire, with three times the first build's decoupling, and the two-amplifier decision at ss takes 0.53 ns against 0.5 ns. Three attempts to cut the kick are recorded in the design note on the VCAS kick. The VCAS error 20 ns after wake is 10.6 mV at ss against 10 mV, and 16.6 to 80 mV at the other corners, where the budget does not apply, so the first read after a wake runs with a slightly faster SAE, and the retention bench reads both words correctly after it with every cell held.
 
 ### 2.8 Crossings
 
-Before the corners were counted as closed, every block testbench was run once at the crossings of process, supply, temperature and passives that the five sign-off corners leave out, with `make crossings` on the circuits of commit 6376e4f. The crossings are listed in the next table.
+Before the corners were counted as closed, every block testbench was run once at the crossings of process, supply, temperature and passives that the five sign-off corners leave out, with `make crossings` on the circuits of commit cbb55fe. The crossings are listed in the next table.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -221,26 +223,26 @@ Their figures are listed below.
 | Cell write, ns (array_write) | 0.041 | 0.062 | 0.040 | 0.026 | 0.056 | 0.030 |
 | RBL precharge from 0 V, ns (array_precharge) | 0.29 | 0.38 | 0.29 | 0.23 | 0.43 | 0.22 |
 | Wordline rise, ns (array_wordline) | 0.111 | 0.139 | 0.120 | 0.103 | 0.132 | 0.093 |
-| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.51 | 0.62 | 0.56 | 0.45 | 0.56 | 0.50 |
+| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.48 | 0.59 | 0.53 | 0.42 | 0.53 | 0.47 |
 | C_REFN against C_RBL, % (sense_refcap) | -4.9 | -0.5 | -10.4 | -3.7 | -3.0 | -7.2 |
 | Differential kick at release, mV (sense_refcap) | 8.6 | 11.5 | -46.3 | 8.5 | 10.4 | -7.7 |
-| VCAS kick of 16 amplifiers, mV (sense_bias) | 93 | 93 | 92 | 88 | 83 | 103 |
-| Decision with 16 amplifiers, ns (sense_bias) | 0.81 | 0.99 | 0.88 | 0.77 | 0.94 | 0.77 |
-| VCAS error 20 ns after wake, mV (sense_bias) | 61.7 | 8.5 | 19.2 | 66.4 | 9.8 | 77.2 |
-| SAE delay from the buffered clock, ns (sense_delay) | 2.74 | 2.79 | 2.46 | 2.44 | 2.98 | 2.47 |
+| VCAS kick of 16 amplifiers, mV (sense_bias) | 49 | 47 | 48 | 49 | 42 | 55 |
+| Decision with 16 amplifiers, ns (sense_bias) | 0.58 | 0.73 | 0.65 | 0.52 | 0.69 | 0.55 |
+| VCAS error 20 ns after wake, mV (sense_bias) | 65.8 | 10.2 | 19.9 | 69.7 | 10.6 | 79.9 |
+| SAE delay from the buffered clock, ns (sense_delay) | 2.77 | 2.88 | 2.39 | 2.37 | 3.05 | 2.40 |
 | WLEN margin after predecode, ns (top_control) | 0.38 | 0.55 | 0.41 | 0.28 | 0.59 | 0.28 |
-| Output latch set, ns (top_output) | 0.35 | 0.50 | 0.34 | 0.26 | 0.56 | 0.26 |
+| Output latch set, ns (top_output) | 0.36 | 0.50 | 0.34 | 0.26 | 0.56 | 0.26 |
 | VDDP to 95 % after HDR_N, ns (seq_wake) | 2.1 | 3.1 | 2.2 | 1.6 | 3.0 | 1.7 |
 | Sequencer and header asleep, uA (seq_wake) | 0.36 | 0.34 | 0.37 | 0.37 | 0.31 | 0.40 |
 | Header drop at 1 mA, mV (seq_header) | 6.2 | 8.4 | 7.3 | 5.5 | 8.4 | 5.8 |
 | Header off current, uA (seq_header) | 9.6e-05 | 0.00022 | 0.0027 | 0.00022 | 2.2e-05 | 0.0037 |
-| Highest wordline in the cold ramp, mV (seq_ramp) | 8.0 | 8.6 | 8.1 | 7.2 | 6.7 | 9.2 |
-| Highest wordline in the warm ramp, mV (seq_ramp) | 4.7 | 3.3 | 2.9 | 3.7 | 3.6 | 3.8 |
-| Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.6 | 2.2 | 2.1 | 2.3 | 2.2 | 2.4 |
-| Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.5 | 1.3 | 1.1 | 1.4 | 1.2 | 1.5 |
+| Highest wordline in the cold ramp, mV (seq_ramp) | 8.0 | 8.6 | 8.0 | 7.3 | 6.6 | 9.1 |
+| Highest wordline in the warm ramp, mV (seq_ramp) | 4.6 | 3.3 | 2.9 | 3.7 | 3.5 | 3.8 |
+| Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.8 | 2.4 | 2.3 | 2.4 | 2.5 | 2.8 |
+| Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.7 | 1.5 | 1.3 | 1.5 | 1.3 | 1.6 |
 | Reset releases not one-hot, of 21 (seq_reset) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-No block stops working at a crossing. The blocks hold no kit resistor or capacitor, so the passives crossings (ss_rc_low, ff_rc_high) give the figures of ss and ff. Two budgets that hold at the sign-off corners are missed at ff_hot_lv (ff transistors at 1.62 V and 85 C): the reference capacitance falls 10.4 % short of the bitline's and the differential kick at release reaches -46 mV against 15 mV. The column bench at the same crossing (`signoff sim signoff/wakesram.toml column --corner ff --at vdd=1.62 --at vdda=1.62`, extracted column) read every word, with a held margin of 231 mV, a discharging margin of 1287 mV and a differential kick of 17 mV, so the miss stays a listed budget and no row is added. The VCAS wake error exceeds 10 mV at the ff crossings and at ss_cold_hv, where its budget (set at ss and 1.62 V) does not apply, and the other misses are those of the sign-off corners.
+No block stops working at a crossing. The blocks hold no kit resistor or capacitor, so the passives crossings (ss_rc_low, ff_rc_high) give the figures of ss and ff. Two budgets that hold at the sign-off corners are missed at ff_hot_lv (ff transistors at 1.62 V and 85 C): the reference capacitance falls 10.4 % short of the bitline's and the differential kick at release reaches -46 mV against 15 mV. The column bench at the same crossing (`signoff sim signoff/wakesram.toml column --corner ff --at vdd=1.62 --at vdda=1.62`, extracted column) read every word on the circuits of commit cbb55fe, with a held margin of 229 mV, a discharging margin of 1289 mV and a differential kick of 42 mV, so the miss stays a listed budget and no row is added. The VCAS wake error is 10.2 mV at ss_hot and 10.6 mV at ss_rc_low, as at ss, and larger at the ff crossings and at ss_cold_hv, where its budget (set at ss and 1.62 V) does not apply. The other misses are those of the sign-off corners.
 
 ## 3. Set-up and use
 
