@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
-# A whole-macro run holds about 3.8 GB. Sign-off starts the five macro runs
+# A whole-macro run holds about 3.5 GB. Sign-off starts the five macro runs
 # first and the three retention runs only after the column samples, so eight
 # jobs never hold more than five macro-size runs at once.
 JOBS    ?= 8
