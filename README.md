@@ -143,7 +143,7 @@ The held margin and the kick of the column, and the access time and WLEN margin 
 
 ### 2.6 CPU time and memory
 
-Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 10 s during the CI run of section 2.1, so each time is short by up to 10 s and runs shorter than 10 s are partly missed. The whole of `.ci/run` took 24.5 minutes (1,467 s) on 8 cores and about 157 CPU minutes summed over its simulations (154 sampled, and about 3 for the short sense_offset and column_alone runs), inside the budget of 30 minutes and 200 CPU minutes. The spec check of signoff/wakesram.toml took 1,365 s and its planted fault 79 s. The runs are listed below.
+Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 10 s during the CI run of section 2.1, so each time is short by up to 10 s and runs shorter than 10 s are partly missed. The whole of `.ci/run` took 24.5 minutes (1,467 s) on 8 cores and about 157 CPU minutes summed over its simulations (154 sampled, and about 3 for the short sense_offset and column_alone runs), inside the budget of 30 minutes and 200 CPU minutes. The spec check of signoff/wakesram.toml took 1,365 s and its planted fault 79 s. A second clean-clone run on commit d884f40, whose changes after cbb55fe are documents and one Makefile comment, gave the same figures and took 26.9 minutes (1,612 s) and about 173 CPU minutes, because its macro runs took 811 to 901 CPU-s. The CPU time of one run varies by about 10 % between runs on this machine. The runs of the first are listed below.
 
 | Bench | Runs | CPU of one run, s | CPU in all, s | Peak memory of one run |
 |---|---|---|---|---|
