@@ -73,8 +73,8 @@ xd0  clkb d0 wr_d 0 0 vddp vddp wd0 sky130_fd_sc_hd__edfxtp_1
 xrow rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + ra0 ra1 ra2 ra3 rwlen wwlen low vddp 0 row_decoder
-xbias  vcas ibias bias_en low vddp 0 bias
-xsae   sae clkb rd vcas vddp 0 sae_delay
+xbias  vcas vdly vdlyp ibias bias_en low vddp 0 bias
+xsae   sae clkb rd vdly vdlyp vddp 0 sae_delay
 cw_vcas vcas 0 30f
 cw_vref vref 0 30f
 cw_pre  pre_n 0 40f
@@ -165,7 +165,7 @@ xload hload lload vref vref sae vcas vddp 0 sense_load
 * ==============================================================================
 * Only the vectors that the measurements read are kept, which saves memory.
 .save v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0)
-+ v(dout0) v(sae) v(xcol.rbl) v(xcol.refn) v(vdd)
++ v(dout0) v(sae) v(xcol.rbl) v(xcol.refn) v(vdd) v(rwl1)
 
 * Device bypass cuts this run by about a fifth. The convergence target checks
 * this bench's figures with it against a tight reference without it.
@@ -192,6 +192,14 @@ meas tran refn_fall find v(xcol.refn) when v(sae)=$&half rise=1 td=50n
 let held_margin_mv = (rbl_held - refn_held)*1000
 let fall_margin_mv = (refn_fall - rbl_fall)*1000
 print held_margin_mv fall_margin_mv
+
+* sense enable timing of the discharging read, from CLK and from its wordline
+meas tran clk_fall_read when v(clk)=$&half rise=1 td=49n
+meas tran sae_fall_read when v(sae)=$&half rise=1 td=50n
+meas tran wl_fall_read when v(rwl1)=$&half rise=1 td=49n
+let clk_sae_ns = (sae_fall_read - clk_fall_read)*1e9
+let wl_sae_ns = (sae_fall_read - wl_fall_read)*1e9
+print clk_sae_ns wl_sae_ns
 
 * differential kick: change of RBL - REFN over the first 0.5 ns of the held
 * decision

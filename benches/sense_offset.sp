@@ -23,7 +23,7 @@ xmref  pgate pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xmsrc  ibias pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbe    bench 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
 xbo    0     0 0 bench bench boost   sky130_fd_sc_hd__buf_2
-xbias  vcas ibias bias_en boost vddp 0 bias
+xbias  vcas vdly vdlyp ibias bias_en boost vddp 0 bias
 
 * ==============================================================================
 * Read bitline, precharged from VREF plus the trial difference

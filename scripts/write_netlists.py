@@ -100,8 +100,8 @@ xhdr     vddp hdr_n vdd vss header
     decoder_lines = bus("rwl", WORDS).split() + bus("wwl", WORDS).split()
     text.append("xrow\n" + continued(decoder_lines + bus("ra", 4).split()
                                       + "rwlen wwlen iso vddp vss row_decoder".split()) + "\n")
-    text.append("""xbias    vcas ibias bias_en boost vddp vss bias
-xsae     sae clkb rd vcas vddp vss sae_delay
+    text.append("""xbias    vcas vdly vdlyp ibias bias_en boost vddp vss bias
+xsae     sae clkb rd vdly vdlyp vddp vss sae_delay
 
 * VDDP decoupling, 12 x 50 um2 of gate for about 5 pF
 """)

@@ -32,8 +32,8 @@ xrow
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + ra0 ra1 ra2 ra3 rwlen wwlen iso vddp vss row_decoder
-xbias    vcas ibias bias_en boost vddp vss bias
-xsae     sae clkb rd vcas vddp vss sae_delay
+xbias    vcas vdly vdlyp ibias bias_en boost vddp vss bias
+xsae     sae clkb rd vdly vdlyp vddp vss sae_delay
 
 * VDDP decoupling, 12 x 50 um2 of gate for about 5 pF
 xcap0    vss vddp vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58

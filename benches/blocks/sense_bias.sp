@@ -28,11 +28,11 @@ vbo    bo_in 0 pwl(0 0 {t_enable} 0 {t_enable + 0.1n} {vdd} {t_enable + 20n} {vd
 xbe    be_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbo    bo_in 0 0 vdd vdd boost   sky130_fd_sc_hd__buf_2
 
-xbias  vcas ibias bias_en boost vddp 0 bias
+xbias  vcas vdly vdlyp ibias bias_en boost vddp 0 bias
 * estimated VCAS wire across 16 columns
 cvcas  vcas 0 20f
 * idle SAE delay as the remaining VCAS load
-xdelay sae_idle 0 0 vcas vddp 0 sae_delay
+xdelay sae_idle 0 0 vdly vdlyp vddp 0 sae_delay
 
 * ==============================================================================
 * Sixteen amplifiers firing together

@@ -17,7 +17,7 @@ vbench bench 0 {vdd}
 iref   pgate 0 10u
 xmref  pgate pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsrc  ibias pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias  vcas ibias bias_en boost vddp 0 bias
+xbias  vcas vdly vdlyp ibias bias_en boost vddp 0 bias
 
 * enabled from the operating point, so no wake transient is simulated
 xbe    bench 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2

@@ -21,7 +21,7 @@ xmsrc  ibias pgate bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xbe    bench 0 0 bench bench bias_en sky130_fd_sc_hd__buf_2
 xbo    0     0 0 bench bench boost   sky130_fd_sc_hd__buf_2
 
-xbias  vcas ibias bias_en boost vddp 0 bias
+xbias  vcas vdly vdlyp ibias bias_en boost vddp 0 bias
 cvcas  vcas 0 20f
 
 * ==============================================================================
@@ -33,7 +33,7 @@ vrd    rd_in  0 pwl(0 0 {t_clock + 0.5n} 0 {t_clock + 0.6n} {vdd} {t_clock + 20.
 xclk   clk_in 0 0 bench bench clkb sky130_fd_sc_hd__clkbuf_4
 xrd    rd_in  0 0 bench bench rd   sky130_fd_sc_hd__buf_2
 
-xdelay sae clkb rd vcas vddp 0 sae_delay
+xdelay sae clkb rd vdly vdlyp vddp 0 sae_delay
 
 * ==============================================================================
 * Sixteen amplifier tails and the SAE wire

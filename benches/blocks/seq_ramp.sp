@@ -69,8 +69,8 @@ xctl ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13
 xrow rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + ra0 ra1 ra2 ra3 rwlen wwlen iso vddp vss row_decoder
-xbias vcas ibias bias_en boost vddp vss bias
-xsae  sae clkb rd vcas vddp vss sae_delay
+xbias vcas vdly vdlyp ibias bias_en boost vddp vss bias
+xsae  sae clkb rd vdly vdlyp vddp vss sae_delay
 
 * The macro's VDDP decoupling and wire. The other twelve columns' own load on
 * VDDP is left out, which makes the ramp a little faster than in the macro.
