@@ -10,7 +10,7 @@ CORNER  ?= tt
 # jobs never hold more than five macro-size runs at once.
 JOBS    ?= 8
 
-.PHONY: all netlists layout macro test check signoff blocks crossings convergence clean
+.PHONY: all netlists layout macro test check signoff blocks crossings convergence yield clean
 
 all: build/spice/wake_seq.spice build/netlists/spice/wakesram.spice build/netlists/spice/merged_inv_4.spice
 
@@ -101,6 +101,29 @@ crossings: all
 	        $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $$0 --samples 0 \
 	            --out build/crossings/$$0/$$bench > build/crossings/$$0.$$bench.log 2>&1 \
 	        || { echo "crossings: $$bench at $$0 failed" >&2; exit 1; }'
+
+# ------------------------------------------------------------------------------
+# Mismatch spread, outside sign-off
+# ------------------------------------------------------------------------------
+
+# Seeded samples of the column at ss, fs and ss at 85 C, and of the whole macro
+# at ss. Sample k uses seed k in every set. A macro run holds about 3.5 GB, so
+# the macro call gets -j 5, which keeps it to five runs at once.
+yield: COLUMN_SAMPLES = 40
+yield: MACRO_SAMPLES  = 10
+yield: MACRO_JOBS     = 5
+yield: YIELD_SIM      = $(SIGNOFF) sim signoff/wakesram.toml
+
+# signoff sim exits with 1 when a sample misses a row, which is a result here.
+# scripts/yield.py then fails on any run that did not finish or print a figure.
+yield: all layout
+	@mkdir -p build/yield
+	$(YIELD_SIM) column --corner ss --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/column_ss > build/yield/column_ss.log 2>&1 || test $$? -eq 1
+	$(YIELD_SIM) column --corner fs --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/column_fs > build/yield/column_fs.log 2>&1 || test $$? -eq 1
+	$(YIELD_SIM) column --corner ss --at temp=85 --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/column_ss_85 > build/yield/column_ss_85.log 2>&1 || test $$? -eq 1
+	$(YIELD_SIM) macro --corner ss --samples $(MACRO_SAMPLES) -j $(MACRO_JOBS) --out build/yield/macro_ss > build/yield/macro_ss.log 2>&1 || test $$? -eq 1
+	$(PYTHON) scripts/yield.py build/yield column_ss=$(COLUMN_SAMPLES) column_fs=$(COLUMN_SAMPLES) \
+	    column_ss_85=$(COLUMN_SAMPLES) macro_ss=$(MACRO_SAMPLES)
 
 clean:
 	rm -rf build
