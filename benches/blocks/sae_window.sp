@@ -76,7 +76,7 @@ xload  hload lload rbl refn sae vcas vddp 0 sense_load
 * ==============================================================================
 * Measurements
 * ==============================================================================
-.save v(clk) v(sae) v(rwl0) v(vcas) v(vdd)
+.save v(clk) v(clkb) v(sae) v(rwl0) v(vcas) v(vdd)
 .tran 0.1n {tedge + 6*tck + 8n}
 
 .control
@@ -90,15 +90,17 @@ meas tran sae_wake   when v(sae)=$&half  rise=1
 meas tran clk_settle when v(clk)=$&half  rise=6
 meas tran wl_settle  when v(rwl0)=$&half rise=2
 meas tran sae_settle when v(sae)=$&half  rise=2
+meas tran clkb_settle when v(clkb)=$&half rise=6
 meas tran clk_flip   when v(clk)=$&half  rise=7
 meas tran sae_flip   when v(sae)=$&half  rise=3
 
 let clk_sae_ns = (sae_settle - clk_settle) * 1e9
 let wl_sae_ns = (sae_settle - wl_settle) * 1e9
 let clk_wl_ns = (wl_settle - clk_settle) * 1e9
+let clkb_sae_ns = (sae_settle - clkb_settle) * 1e9
 let wake_shift_ns = (sae_wake - clk_wake) * 1e9 - clk_sae_ns
 let flip_shift_ns = (sae_flip - clk_flip) * 1e9 - clk_sae_ns
-print clk_sae_ns wl_sae_ns clk_wl_ns wake_shift_ns flip_shift_ns
+print clk_sae_ns wl_sae_ns clk_wl_ns clkb_sae_ns wake_shift_ns flip_shift_ns
 
 * VCAS at each SAE against its settled level
 meas tran vcas_wake   find v(vcas) at=$&sae_wake

@@ -46,3 +46,30 @@ ff_hot_lv   2.45        2.39         -2.4 %
 ==========  ==========  ===========  ======
 
 The spread at ss falls from 0.82 to 0.44 ns. What is left comes from the bias diode, which the low-threshold circuit shows to set almost all of it once the block's own devices are averaged. SAE now falls 0.98 to 1.11 ns after CLKB at ss (about 0.81 ns as built), because the hold device discharges a larger rise capacitance. The discharging margin in the column samples is given in the sign-off figures of README, and the budget stays on the pending list until it holds in every sample.
+
+Fourth attempt: a delay diode of its own
+----------------------------------------
+
+Forty column samples at ss on the drawn column later gave a CLK to SAE sigma of 0.46 ns with the four-copy mirror, and the discharging margin followed it, so the circuit above still left the read at about 3 sigma. Every copy in the mirror shares the one 1.0/0.15 um bias diode, whose threshold sigma is about 20 mV at the kit's size factors, and at a gm/Id of about 13 per volt that moves every ramp current of a macro by about a quarter. Copying it four times does not average it. The amplifier cascodes (10/0.15 um, inside the drawn column) fix the length of that diode, so it cannot simply be made longer.
+
+The bias block now holds two diodes. IBIAS enters a 4.0/0.6 um diode (VDLY), which has sixteen times the old area at the same W/L and so about an eighth of the threshold error (2.5 mV). The four ramp sinks are repeated copies of that device. One more copy draws IBIAS from a 2.0/1.0 um PMOS diode (VDLYP), whose copies are the four rising-ramp sources and a feed of 10 uA into the amplifiers' own 1.0/0.15 um diode (VCAS). The delay's gated PMOS mirror is gone, so the static current while awake is the same as before (IBIAS, 10 uA in the PMOS reference and 10 uA into the VCAS diode, against IBIAS and 40 uA for half the period). VCAS keeps its decoupling and boost, and the amplifiers' kick on it no longer reaches the delay.
+
+The sinks' larger gates kick VDLY by about 90 mV when CLKB starts the ramp, which recovers within about 2 ns. The kick is the same in every cycle, so it only lengthens the nominal delay, and the ramp capacitance (3.8/0.5 um) and the rise capacitance (3.1/0.5 um) were cut to bring it back. The sae_window block testbench (control path, row decoder, sae_delay, bias and 16 amplifiers, `signoff sim benches/blocks/sense.toml sae_window`, schematic) gives the figures below. The wake and flip shifts are the change of CLK to SAE at the first read after BIAS_EN and at a read right after one in which all 16 amplifiers flipped, against a read after two idle cycles.
+
+============  ==============  ==============  ===========  ===========
+Corner        CLK to SAE, ns  WL to SAE, ns   Wake, ps     Flip, ps
+============  ==============  ==============  ===========  ===========
+tt            2.71            1.53            0.1          -0.2
+ss            3.01            1.19            0.2          -3.6
+ff            2.82            1.87            0.3          -7.2
+sf            2.82            1.32            -0.1         19.5
+fs            2.68            1.17            0.0          -0.4
+ss_hot        2.94            1.15            -0.1         -0.6
+ff_cold       2.69            1.84            0.5          -1.5
+ss_cold_hv    2.88            1.70            0.2          0.3
+ff_hot_lv     2.55            1.33            0.0          -0.2
+============  ==============  ==============  ===========  ===========
+
+Every corner and crossing lies within 11 % of tt (ss is the longest, ff_hot_lv the shortest). Before the change the same testbench gave 3.12 ns at ss with a flip shift of -208 ps, because VCAS was still 7.5 mV high 20 ns after the previous kick. Sixteen seeded samples at ss (`--samples 16`) give a CLK to SAE sigma of 0.088 ns and a wordline to SAE sigma of 0.097 ns, against 0.45 ns before, and no sample moves the wake or flip shift by more than 7 ps.
+
+With the VCAS diode now fed through two more mirrors, the wake boost was trimmed again (11.8 um PMOS), and the sense_bias testbench gives a wake error of 8.9 mV at ss and 0 C and 9.9 mV at ss and 85 C.
