@@ -16,6 +16,7 @@ import model_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model_bench"
+FIXTURES = Path(__file__).parent / "fixtures" / "model_bench"
 VDD = 1.8
 VDDA = 1.8
 
@@ -399,8 +400,8 @@ def test_noise_sweep_too_short_or_bad_fails():
 # ------------------------------------------------------------------------------
 
 def kit():
-    models = (CASES / "models_fet.spice").read_text()
-    header = f".include {CASES / 'models_global.spice'}\n.include {CASES / 'models_fet.spice'}\n"
+    models = (FIXTURES / "models_fet.spice").read_text()
+    header = f".include {FIXTURES / 'models_global.spice'}\n.include {FIXTURES / 'models_fet.spice'}\n"
     return model_bench.kit_mismatch(header)[1], models
 
 
@@ -422,7 +423,7 @@ def test_offset_sigma_of_the_amplifier():
 def test_offset_without_kit_or_device_fails():
     coefficients, models = kit()
     with pytest.raises(BenchError, match="models_fet"):
-        model_bench.kit_mismatch(f".include {CASES / 'models_global.spice'}\n")
+        model_bench.kit_mismatch(f".include {FIXTURES / 'models_global.spice'}\n")
     netlist = (CASES / "sense_amp.spice").read_text().replace("xmn_lo", "xmn_lx")
     with pytest.raises(BenchError, match="xmn_lo"):
         model_bench.offset_sigma(netlist, models, coefficients)
