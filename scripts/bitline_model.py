@@ -31,6 +31,7 @@ SEED = 1
 
 TEXT_KEYS = ("corner", "offset_source", "noise_source")
 CURVE_KEYS = ("v", "i_cell", "i_held", "i_leak", "c_rbl", "c_refn")
+DRIVE_KEYS = ("v_wl", "wl_drive")
 SCALAR_KEYS = ("vddp", "refn", "kick", "n_leak", "i_cell_sigma_rel",
                "t_wl_rise", "t_clk_wl", "t_wl_sae", "t_wl_sae_sigma", "t_clk_sae_sigma",
                "t_sae_dout", "offset_sigma", "noise_sigma")
@@ -53,7 +54,8 @@ def validate_table(table):
     """Checked copy of a block table with the curves as float arrays."""
     if not isinstance(table, dict):
         raise ModelError("block table is not a JSON object")
-    missing = [key for key in TEXT_KEYS + CURVE_KEYS + SCALAR_KEYS + ("transistor",) if key not in table]
+    missing = [key for key in TEXT_KEYS + CURVE_KEYS + DRIVE_KEYS + SCALAR_KEYS + ("transistor",)
+               if key not in table]
     if missing:
         raise ModelError("missing keys: " + " ".join(missing))
     checked = {}
@@ -74,7 +76,7 @@ def validate_table(table):
     if not 0 < checked["refn"] - checked["kick"] <= checked["refn"] < checked["vddp"]:
         raise ModelError("refn - kick and refn do not lie between 0 and vddp")
 
-    for key in CURVE_KEYS:
+    for key in CURVE_KEYS + DRIVE_KEYS:
         values = table[key]
         if isinstance(values, np.ndarray):
             values = values.tolist()
@@ -98,6 +100,21 @@ def validate_table(table):
         raise ModelError("i_cell is negative")
     if not np.any(checked["i_cell"] > 0):
         raise ModelError("i_cell is zero")
+
+    # wordline drive, on its own grid
+    if len(checked["v_wl"]) != len(checked["wl_drive"]):
+        raise ModelError("v_wl and wl_drive have unequal lengths")
+    if len(checked["v_wl"]) < 5:
+        raise ModelError("v_wl and wl_drive have fewer than 5 points")
+    levels = checked["v_wl"]
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("v_wl is not strictly ascending")
+    if levels[0] > 0 or levels[-1] < checked["vddp"]:
+        raise ModelError("v_wl does not cover 0 to vddp")
+    if np.any(checked["wl_drive"] < 0) or np.any(checked["wl_drive"] > 1.05):
+        raise ModelError("wl_drive lies outside 0 to 1.05")
+    if abs(np.interp(checked["vddp"], levels, checked["wl_drive"]) - 1) > 0.02:
+        raise ModelError("wl_drive is not 1 with the wordline at vddp")
 
     transistor = table["transistor"]
     if not isinstance(transistor, dict):
@@ -131,8 +148,13 @@ def load_table(path):
 # Bitline waveform
 # ------------------------------------------------------------------------------
 
-def drive(t, rise):
-    return np.clip(t / rise + 0.5, 0.0, 1.0)
+# The wordline's 10 to 90 % time is t_wl_rise, so its full ramp is 1.25 times that.
+RAMP_PER_RISE = 1.25
+
+
+def wordline(t, vddp, rise):
+    """V_WL of a linear ramp from 0 to vddp, centred on t = 0."""
+    return vddp * np.clip(t / (RAMP_PER_RISE * rise) + 0.5, 0.0, 1.0)
 
 
 class Waveform:
@@ -141,16 +163,20 @@ class Waveform:
     def __init__(self, table, t_end, held=False, scale=1.0, level=None):
         self.vddp = table["vddp"]
         self.rise = table["t_wl_rise"]
-        self.start = -self.rise / 2
+        self.start = -RAMP_PER_RISE * self.rise / 2
+        self.ramp_end = -self.start
         self.end = max(t_end, self.start)
         grid = table["v"]
+        levels = table["v_wl"]
+        drive = table["wl_drive"]
         cell = table["i_held"] if held else scale * table["i_cell"]
         leak = table["n_leak"] * table["i_leak"]
         capacitance = table["c_rbl"]
 
         def rate(t, state):
             v = state[0]
-            i_cell = drive(t, self.rise) * np.interp(v, grid, cell)
+            g = np.interp(wordline(t, self.vddp, self.rise), levels, drive)
+            i_cell = g * np.interp(v, grid, cell)
             i_rbl = i_cell + np.interp(v, grid, leak)
             return [-i_rbl / np.interp(v, grid, capacitance), i_cell]
 
@@ -163,8 +189,8 @@ class Waveform:
         self.crossing = None
         state = [self.vddp, 0.0]
         # fine steps only across the wordline ramp, whose corners an adaptive step would cut
-        for low, high, max_step in ((self.start, min(self.rise / 2, self.end), self.rise / 50),
-                                    (self.rise / 2, self.end, np.inf)):
+        for low, high, max_step in ((self.start, min(self.ramp_end, self.end), self.rise / 50),
+                                    (self.ramp_end, self.end, np.inf)):
             if high <= low:
                 continue
             solution = integrate.solve_ivp(rate, (low, high), state, method="RK45", rtol=1e-8,

@@ -32,6 +32,7 @@ SAE_SPREAD = DECKS / "sae_spread.sp"
 
 RUNS_AT_ONCE = 2
 GRID_POINTS = 41
+WL_POINTS = 21
 LEAKING_CELLS = 15
 MISMATCH_CELLS = 32
 MISMATCH_SEED = 1
@@ -362,11 +363,31 @@ def cell_currents(rows, top, vdda, points=GRID_POINTS):
     return fall, held, leak
 
 
-def cell_curves(settings, top):
+def wordline_drive(rows, top, vdda, points=WL_POINTS):
+    """Read current against the wordline level, relative to the current with the wordline at top."""
+    if rows.shape != (points, 3):
+        raise BenchError(f"wordline drive: {rows.shape[0]} points of {points}")
+    if np.max(np.abs(rows[:, 0] - grid(top, points))) > 1e-4 * top:
+        raise BenchError("wordline drive: wordline levels are not the grid")
+    if np.any(rows[:, 2] < 0.5 * vdda):
+        raise BenchError("wordline drive: the cell lost its stored value")
+    current = rows[:, 1]
+    if current[-1] <= 0:
+        raise BenchError("wordline drive: no read current with the wordline high")
+    drive = current / current[-1]
+    if np.any(drive < -1e-3):
+        raise BenchError("wordline drive: read current flows into RBL")
+    return np.clip(drive, 0.0, None)
+
+
+def cell_curves(settings, top, refn):
     deck = fill(template("cell_curves.sp"), {"header": settings["header"], "netlist": settings["netlist"],
-                                              "points": GRID_POINTS, "top": f"{top:.6f}"}, "cell_curves")
+                                              "points": GRID_POINTS, "wl_points": WL_POINTS,
+                                              "top": f"{top:.6f}", "refn": f"{refn:.6f}"}, "cell_curves")
     text = simulate(settings["dir"], "cell_curves", deck)
-    return cell_currents(tagged_rows(text, "cell_point", 7, GRID_POINTS), top, settings["vdda"])
+    fall, held, leak = cell_currents(tagged_rows(text, "cell_point", 7, GRID_POINTS), top, settings["vdda"])
+    drive = wordline_drive(tagged_rows(text, "drive_point", 3, WL_POINTS), top, settings["vdda"])
+    return fall, held, leak, drive
 
 
 def relative_sigma(rows, vdda, count=MISMATCH_CELLS):
@@ -651,11 +672,11 @@ def run(settings):
         copies = pool.submit(sae_copies, settings)
         read = reading.result()
         top = read["vddp"] = round(read["vddp"], 6)
-        cells = pool.submit(cell_curves, settings, top)
+        cells = pool.submit(cell_curves, settings, top, read["refn"])
         mismatch = pool.submit(cell_mismatch, settings, read["refn"])
         capacity = pool.submit(column_capacitance, settings, top, read["refn"], netlist_text)
         noise = pool.submit(amplifier_noise, settings, read["refn"], read["t_integration"], netlist_text)
-        i_cell, i_held, i_leak = cells.result()
+        i_cell, i_held, i_leak, wl_drive = cells.result()
         c_rbl, c_refn = capacity.result()
         sigma_rel = mismatch.result()
         noise_sigma = noise.result()
@@ -674,6 +695,8 @@ def run(settings):
         "i_held": i_held.tolist(),
         "i_leak": i_leak.tolist(),
         "n_leak": LEAKING_CELLS,
+        "v_wl": grid(top, WL_POINTS).tolist(),
+        "wl_drive": wl_drive.tolist(),
         "c_rbl": c_rbl.tolist(),
         "c_refn": c_refn.tolist(),
         "i_cell_sigma_rel": sigma_rel,

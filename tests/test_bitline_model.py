@@ -24,6 +24,7 @@ KICK = 0.01
 CURRENT = 50e-6
 CAPACITANCE = 50e-15
 RISE = 0.2e-9
+RAMP = 1.25 * RISE
 T_SAE = 1.2e-9
 
 
@@ -32,13 +33,14 @@ T_SAE = 1.2e-9
 # ------------------------------------------------------------------------------
 
 def flat_table(leak=0.0, sigma_rel=0.0, macro=0.0, offset=0.0, noise=0.0):
-    """Constant read current on a constant capacitance."""
+    """Constant read current on a constant capacitance, driven in proportion to the wordline."""
     points = 9
     return {
         "corner": "tt", "vddp": VDDP, "refn": REFN, "kick": KICK,
         "v": np.linspace(0.0, VDDP, points).tolist(),
         "i_cell": [CURRENT] * points, "i_held": [0.0] * points, "i_leak": [leak] * points,
         "n_leak": 15, "c_rbl": [CAPACITANCE] * points, "c_refn": [CAPACITANCE] * points,
+        "v_wl": np.linspace(0.0, VDDP, points).tolist(), "wl_drive": np.linspace(0.0, 1.0, points).tolist(),
         "i_cell_sigma_rel": sigma_rel,
         "t_wl_rise": RISE, "t_clk_wl": 1.5e-9, "t_wl_sae": T_SAE, "t_wl_sae_sigma": macro,
         "t_clk_sae_sigma": 0.3e-9, "t_sae_dout": 1.0e-9,
@@ -69,8 +71,61 @@ def test_constant_current_gives_linear_ramp():
         assert waveform.voltage(t) == pytest.approx(VDDP - slope * t, rel=1e-6)
 
     # a quarter of the ramp's charge is drawn before its 50 % point
-    assert waveform.voltage(0.0) == pytest.approx(VDDP - slope * RISE / 8, rel=1e-7)
-    assert waveform.voltage(-RISE / 2) == VDDP
+    assert waveform.voltage(0.0) == pytest.approx(VDDP - slope * RAMP / 8, rel=1e-7)
+    assert waveform.voltage(-RAMP / 2) == VDDP
+    assert waveform.voltage(-RAMP / 4) == pytest.approx(VDDP - slope * RAMP / 32, rel=1e-7)
+
+
+def test_full_drive_starts_with_the_wordline():
+    table = flat_table()
+    table["wl_drive"] = [1.0] * len(table["v_wl"])
+    waveform = bitline_model.Waveform(bitline_model.validate_table(table), 2e-9)
+    slope = CURRENT / CAPACITANCE
+    for t in (-RAMP / 4, 0.0, 0.5e-9, 2.0e-9):
+        assert waveform.voltage(t) == pytest.approx(VDDP - slope * (t + RAMP / 2), rel=1e-6)
+    assert waveform.voltage(-RAMP / 2) == VDDP
+    assert waveform.charge(1e-9) == pytest.approx(CURRENT * (1e-9 + RAMP / 2), rel=1e-6)
+
+
+def step_table(threshold, held=0.0):
+    """Drive that is 0 below threshold and 1 above, across a step of 1 uV."""
+    table = flat_table()
+    table["i_held"] = [held] * len(table["v"])
+    levels = sorted({0.0, threshold - 1e-6, threshold + 1e-6, 0.9 * VDDP, VDDP, 0.1 * VDDP})
+    table["v_wl"] = levels
+    table["wl_drive"] = [0.0 if level < threshold else 1.0 for level in levels]
+    return bitline_model.validate_table(table)
+
+
+@pytest.mark.parametrize("share", [0.25, 0.5, 0.75])
+def test_drive_step_delays_the_current(share):
+    waveform = bitline_model.Waveform(step_table(share * VDDP), 2e-9)
+    slope = CURRENT / CAPACITANCE
+    delay = share * RAMP
+    begin = -RAMP / 2 + delay
+    assert waveform.voltage(begin - 0.01 * RAMP) == VDDP
+    for t in (begin + 0.1 * RAMP, 0.5e-9, 2.0e-9):
+        assert waveform.voltage(t) == pytest.approx(VDDP - slope * (t - begin), rel=1e-4)
+
+
+def test_step_at_a_quarter_waits_a_quarter_of_the_ramp():
+    full = flat_table()
+    full["wl_drive"] = [1.0] * len(full["v_wl"])
+    full = bitline_model.Waveform(bitline_model.validate_table(full), 1e-9)
+    late = bitline_model.Waveform(step_table(0.25 * VDDP), 1e-9)
+    slope = CURRENT / CAPACITANCE
+    delay = (late.voltage(1e-9) - full.voltage(1e-9)) / slope
+    assert delay == pytest.approx(RAMP / 4, rel=0.02)
+
+
+def test_held_cell_follows_the_drive():
+    table = flat_table()
+    table["i_held"] = [CURRENT] * len(table["v"])
+    waveform = bitline_model.Waveform(bitline_model.validate_table(table), 1e-9, held=True)
+    assert waveform.voltage(0.0) == pytest.approx(VDDP - CURRENT * RAMP / 8 / CAPACITANCE, rel=1e-7)
+    waveform = bitline_model.Waveform(step_table(0.5 * VDDP, held=CURRENT), 1e-9, held=True)
+    assert waveform.voltage(-0.01 * RAMP) == VDDP
+    assert waveform.voltage(1e-9) == pytest.approx(VDDP - CURRENT * 1e-9 / CAPACITANCE, rel=1e-4)
 
 
 def test_known_figures_of_constant_current():
@@ -103,7 +158,7 @@ def test_known_figures_of_constant_current():
 def test_leakage_counts_every_unselected_cell():
     leak = 2e-9
     figures = bitline_model.figures(flat_table(leak=leak))
-    held = VDDP - 15 * leak * (T_SAE + RISE / 2) / CAPACITANCE
+    held = VDDP - 15 * leak * (T_SAE + RAMP / 2) / CAPACITANCE
     assert figures["margin_held_mv"] == pytest.approx(1e3 * (held - REFN - KICK), rel=1e-6)
 
 
@@ -314,8 +369,55 @@ def text_number(table):
     table["kick"] = "0.01"
 
 
+def no_wordline_levels(table):
+    del table["v_wl"]
+
+
+def no_drive(table):
+    del table["wl_drive"]
+
+
+def unsorted_wordline(table):
+    table["v_wl"][3], table["v_wl"][4] = table["v_wl"][4], table["v_wl"][3]
+
+
+def narrow_wordline(table):
+    table["v_wl"] = [value * 0.9 for value in table["v_wl"]]
+
+
+def garbled_drive(table):
+    table["wl_drive"][12] = "0.2o"
+
+
+def not_finite_drive(table):
+    table["wl_drive"][12] = float("nan")
+
+
+def short_drive(table):
+    table["v_wl"] = table["v_wl"][:4]
+    table["wl_drive"] = table["wl_drive"][:4]
+
+
+def unequal_drive(table):
+    table["wl_drive"] = table["wl_drive"][:-1]
+
+
+def negative_drive(table):
+    table["wl_drive"][2] = -0.01
+
+
+def drive_above_one(table):
+    table["wl_drive"][-2] = 1.06
+
+
+def drive_not_one_at_top(table):
+    table["wl_drive"] = [value * 0.9 for value in table["wl_drive"]]
+
+
 @pytest.mark.parametrize("change", [short, unequal, narrow, negative_capacitance, infinite, no_transistor_key,
-                                    text_number])
+                                    text_number, no_wordline_levels, no_drive, unsorted_wordline,
+                                    narrow_wordline, garbled_drive, not_finite_drive, short_drive, unequal_drive,
+                                    negative_drive, drive_above_one, drive_not_one_at_top])
 def test_bad_values_fail(change):
     table = copy.deepcopy(read_case("good.json"))
     change(table)

@@ -93,7 +93,7 @@ def test_fill_needs_every_mark():
 
 
 @pytest.mark.parametrize("name, marks", [
-    ("cell_curves.sp", ("header", "netlist", "points", "top")),
+    ("cell_curves.sp", ("header", "netlist", "points", "wl_points", "top", "refn")),
     ("cell_mismatch.sp", ("seed", "header", "netlist", "level")),
     ("capacitance.sp", ("header", "netlist", "bias", "points", "top", "refn", "frequency")),
     ("amp_noise.sp", ("header", "netlist", "bias", "level", "hold", "per_decade", "low", "high")),
@@ -320,6 +320,62 @@ def test_cell_currents_lost_state_or_grid_fails():
         model_bench.cell_currents(cell_rows(top=1.7), 1.8, VDDA, points=5)
     with pytest.raises(BenchError, match="points"):
         model_bench.cell_currents(cell_rows()[:4], 1.8, VDDA, points=5)
+
+
+def drive_rows(top=1.8, points=5, floor=-2e-12, stored=1.8):
+    level = np.linspace(0, top, points)
+    current = 60e-6 * np.clip(level - 0.6, 0, None) ** 2 / (top - 0.6) ** 2
+    current[0] = floor
+    return np.column_stack([level, current, np.full(points, stored)])
+
+
+def test_wordline_drive_known_answer():
+    drive = model_bench.wordline_drive(drive_rows(), 1.8, VDDA, points=5)
+    assert drive == pytest.approx([0.0, 0.0, 0.0625, 0.390625, 1.0], abs=1e-12)
+    assert drive[0] == 0.0
+
+
+def test_wordline_drive_bad_rows_fail():
+    with pytest.raises(BenchError, match="into RBL"):
+        model_bench.wordline_drive(drive_rows(floor=-1e-6), 1.8, VDDA, points=5)
+    rows = drive_rows()
+    rows[:, 1] *= -1
+    with pytest.raises(BenchError, match="no read current"):
+        model_bench.wordline_drive(rows, 1.8, VDDA, points=5)
+    with pytest.raises(BenchError, match="stored value"):
+        model_bench.wordline_drive(drive_rows(stored=-1.8), 1.8, VDDA, points=5)
+    with pytest.raises(BenchError, match="grid"):
+        model_bench.wordline_drive(drive_rows(top=1.7), 1.8, VDDA, points=5)
+    with pytest.raises(BenchError, match="points"):
+        model_bench.wordline_drive(drive_rows()[:4], 1.8, VDDA, points=5)
+
+
+def curve_log(drive_count=model_bench.WL_POINTS):
+    lines = [f"cell_point {' '.join(f'{value:.6E}' for value in row)}"
+             for row in cell_rows(points=model_bench.GRID_POINTS)]
+    lines += [f"drive_point {' '.join(f'{value:.6E}' for value in row)}"
+              for row in drive_rows(points=drive_count)]
+    return "\n".join(lines) + "\n"
+
+
+def test_cell_curves_read_both_sweeps(tmp_path, monkeypatch):
+    decks = {}
+
+    def simulate(folder, name, deck):
+        decks[name] = deck
+        return curve_log()
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    settings = model_bench.settings_from(environment(tmp_path)) | {"vdda": VDDA}
+    fall, held, leak, drive = model_bench.cell_curves(settings, 1.8, 1.55)
+    assert len(fall) == model_bench.GRID_POINTS and fall[-1] == pytest.approx(60e-6, rel=1e-5)
+    assert len(drive) == model_bench.WL_POINTS and drive[-1] == 1.0 and drive[0] == 0.0
+    assert drive[15] == pytest.approx(0.390625, rel=1e-5)
+    assert "vrefn  blr  0 1.550000" in decks["cell_curves"]
+
+    monkeypatch.setattr(model_bench, "simulate", lambda *_: curve_log(model_bench.WL_POINTS - 1))
+    with pytest.raises(BenchError, match="drive_point"):
+        model_bench.cell_curves(settings, 1.8, 1.55)
 
 
 def test_relative_sigma_known_answer():

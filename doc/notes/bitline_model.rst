@@ -42,6 +42,9 @@ i_held                A       Selected cell storing the held value, wordline hig
 i_leak                A       One unselected cell in its worst leaking state
 n_leak                        Unselected cells on the bitline (15)
 c_rbl, c_refn         F       RBL and REFN capacitance at v, positive
+v_wl                  V       Read wordline grid, strictly ascending, covering 0 to vddp
+wl_drive                      Read current of the discharging cell at v_wl with RBL at
+                              refn, relative to its value with the wordline at vddp
 i_cell_sigma_rel              Relative sigma of one cell's read current
 t_wl_rise             s       Wordline rise, 10 to 90 %
 t_clk_wl              s       CLK 50 % to wordline 50 %
@@ -59,37 +62,72 @@ transistor                    t_wl_sae, rbl_fall_at_sae, rbl_held_at_sae and ref
 
 The curves (v, i_cell, i_held, i_leak, c_rbl, c_refn) must have equal
 lengths and at least 5 points, and are interpolated linearly in V. The
-currents flow out of RBL. i_cell must not be negative.
+currents flow out of RBL. i_cell must not be negative. v_wl and wl_drive
+have a length of their own, also at least 5 points, and wl_drive is
+interpolated linearly in the wordline voltage. Every wl_drive value must lie
+between 0 and 1.05, and its value at vddp must be 1 within 0.02.
 
 3. Bitline equations
 ====================
 
-Time starts at the wordline's 50 % point. The wordline drive ramps linearly
-over t_wl_rise,
+Time starts at the wordline's 50 % point. The wordline is taken as a linear
+ramp from 0 to vddp whose 10 to 90 % time is t_wl_rise, so the whole ramp
+lasts 1.25 t_wl_rise and runs from t_0 = -0.625 t_wl_rise to
++0.625 t_wl_rise.
 
 .. math::
 
-   r(t) = \min\left(1, \max\left(0, \frac{t}{t_{wl\_rise}} + \frac{1}{2}\right)\right)
+   V_{WL}(t) = vddp\,\min\left(1, \max\left(0, \frac{t}{1.25\,t_{wl\_rise}} + \frac{1}{2}\right)\right)
 
-and RBL starts at vddp at -t_wl_rise/2. The discharging and held bitlines
-follow
-
-.. math::
-
-   C_{RBL}(V)\,\frac{dV_{fall}}{dt} = -s\,r(t)\,I_{cell}(V_{fall}) - n_{leak}\,I_{leak}(V_{fall})
-
-   C_{RBL}(V)\,\frac{dV_{held}}{dt} = -r(t)\,I_{held}(V_{held}) - n_{leak}\,I_{leak}(V_{held})
-
-where s is the current scale of the selected cell (1 nominal). The charge
-that the cell has removed is carried along as
+The read access device conducts only once the wordline is above its
+threshold, so the cell current does not follow the wordline linearly. It is
+scaled by the measured drive
 
 .. math::
 
-   Q_{cell}(t) = \int_{-t_{wl\_rise}/2}^{t} s\,r(t')\,I_{cell}(V_{fall})\,dt'
+   g(t) = wl\_drive(V_{WL}(t))
+
+and RBL starts at vddp at t_0. The discharging and held bitlines follow
+
+.. math::
+
+   C_{RBL}(V)\,\frac{dV_{fall}}{dt} = -s\,g(t)\,I_{cell}(V_{fall}) - n_{leak}\,I_{leak}(V_{fall})
+
+   C_{RBL}(V)\,\frac{dV_{held}}{dt} = -g(t)\,I_{held}(V_{held}) - n_{leak}\,I_{leak}(V_{held})
+
+and the charge that the selected cell has removed is carried along as
+
+.. math::
+
+   Q_{cell}(t) = \int_{t_0}^{t} s\,g(t')\,I_{cell}(V_{fall})\,dt'
+
+The symbols are listed in the following table.
+
+==========  ======  ================================================================
+Symbol      Unit    Meaning
+==========  ======  ================================================================
+t_0         s       Start of the wordline ramp, -0.625 t_wl_rise
+V_WL        V       Read wordline
+g                   Wordline drive, wl_drive interpolated at V_WL
+V_fall      V       RBL of a read of the discharging value
+V_held      V       RBL of a read of the held value
+C_RBL       F       c_rbl interpolated at the bitline voltage
+I_cell      A       i_cell interpolated at V_fall
+I_held      A       i_held interpolated at V_held
+I_leak      A       i_leak interpolated at the bitline voltage
+n_leak              Unselected cells on the bitline
+s                   Current scale of the selected cell, 1 nominal
+Q_cell      C       Charge removed by the selected cell
+==========  ======  ================================================================
+
+The product of I_cell(V) and g is an approximation. The drive is measured
+with RBL held at refn only, while the bitline moves from vddp to near 0
+during a read, and the held cell is given the drive of the discharging
+one.
 
 The equations are integrated with solve_ivp (RK45, rtol 1e-8), in steps of
 at most t_wl_rise/50 across the ramp, so that no step spans a corner of
-r(t). REFN is held at refn. It floats on c_refn after sampling, and its
+g(t). REFN is held at refn. It floats on c_refn after sampling, and its
 leakage is neglected. refn_drop_mv reports how far the transistor REFN sat
 below refn at SAE, which bounds that neglect.
 
@@ -108,6 +146,29 @@ The swing error against the transistors is taken at the transistor's own
 t_wl_sae, as the larger of the relative errors of the swing
 (vddp - rbl_fall_at_sae) and of the RBL difference
 (rbl_held_at_sae - rbl_fall_at_sae).
+
+The model bench was run at the five corners with the extracted column. The
+swing error with the measured drive, and with the drive taken as
+proportional to the wordline (the model's earlier form, worked on the same
+block tables), is given in the following table.
+
+======  ===================  ================
+Corner  Measured drive (%)   Linear drive (%)
+======  ===================  ================
+tt      0.25                 0.31
+ss      1.99                 7.36
+ff      3.08                 3.08
+sf      0.24                 0.27
+fs      0.94                 5.45
+======  ===================  ================
+
+With the linear drive the model's RBL ran about 100 mV below the
+transistors' at 0.2 ns after the wordline's 50 % point at ss. With the
+measured drive the two lie within 17 mV of each other at every saved time
+step up to SAE at ss and fs. At ff the discharging swing agrees, and the
+error is that of the RBL difference, because the transistor's held RBL sits
+about 60 mV below vddp at SAE, which neither the held cell's current nor
+the leakage in the block table accounts for.
 
 5. Early edge and spread
 ========================
@@ -256,8 +317,9 @@ because ngspice devices are silent in transient and the latch is clocked.
 The following effects are neglected:
 
 - the leakage of REFN, and of RBL before the wordline starts to rise
-- the shape of the cell current within the wordline rise, which is taken as
-  proportional to the linear drive r(t) over the 10 to 90 % time
+- the shape of the real wordline, which is taken as a linear ramp, so its
+  overshoot and settling after the 90 % point are not modelled
+- the dependence of the wordline drive on RBL, which is measured at refn
 - mismatch of the held cell and of the unselected cells
 - the beta mismatch of the amplifier, which the PDK does not model
 - the latch's integration after SAE, which can save an early read but is
@@ -267,10 +329,11 @@ The following effects are neglected:
 =========
 
 tests/test_bitline_model.py checks the model without ngspice: the ramp of
-a constant current on a constant capacitance, the Gaussian tail of known
+a constant current on a constant capacitance under a linear and a full
+drive, the delay of a step in the drive, the Gaussian tail of known
 spreads, the level of each spread term, the macro share against 20000 drawn
 macros, the confidence intervals, the worst corner in both orders, and the
 refusal of bad tables. The table in tests/cases/bitline_model/good.json is
-synthetic and shaped like the slow corner, not measured. The model has not
-yet been run on block tables from the benches or compared with the column's
-mismatch samples.
+synthetic and shaped like the slow corner, not measured. The model has been
+run on the block tables of the model bench at the five corners, and has not
+yet been compared with the column's mismatch samples.
