@@ -30,7 +30,7 @@ SEED = 1
 # ------------------------------------------------------------------------------
 
 TEXT_KEYS = ("corner", "offset_source", "noise_source")
-CURVE_KEYS = ("v", "i_cell", "i_held", "i_leak", "c_rbl", "c_refn")
+CURVE_KEYS = ("v", "i_cell", "i_held", "i_leak", "c_rbl", "c_refn", "refn_droop")
 DRIVE_KEYS = ("v_wl", "wl_drive")
 SCALAR_KEYS = ("vddp", "refn", "kick", "n_leak", "i_cell_sigma_rel",
                "t_wl_rise", "t_clk_wl", "t_wl_sae", "t_wl_sae_sigma", "t_clk_sae_sigma",
@@ -93,6 +93,8 @@ def validate_table(table):
         raise ModelError("voltage grid is not strictly ascending")
     if grid[0] > 0 or grid[-1] < checked["vddp"]:
         raise ModelError("voltage grid does not cover 0 to vddp")
+    if np.any(np.abs(checked["refn_droop"]) >= checked["vddp"] / 2):
+        raise ModelError("refn_droop is not small against vddp")
     for key in ("c_rbl", "c_refn"):
         if np.any(checked[key] <= 0):
             raise ModelError(f"{key} is not positive")
@@ -181,7 +183,7 @@ class Waveform:
             return [-i_rbl / np.interp(v, grid, capacitance), i_cell]
 
         def crossing(t, state):
-            return state[0] - level
+            return state[0] - (level(state[0]) if callable(level) else level)
         crossing.direction = -1
 
         self.rate = rate
@@ -232,9 +234,15 @@ class Waveform:
         return float(self.rate(t, [self.voltage(t), 0.0])[0])
 
 
+def reference(table, v):
+    """REFN while the bitline of its own column is at v, as it follows that bitline down."""
+    return table["refn"] - np.interp(v, table["v"], table["refn_droop"])
+
+
 def early_edge(table, t_end, scale=1.0):
-    """Discharging bitline integrated to at least t_end and on to its crossing of refn - kick."""
-    level = table["refn"] - table["kick"]
+    """Discharging bitline integrated to at least t_end and on to its crossing of REFN - kick."""
+    def level(v):
+        return reference(table, v) - table["kick"]
     limit = 20 * (t_end + table["t_wl_rise"])
     while True:
         waveform = Waveform(table, t_end, scale=scale, level=level)
@@ -364,7 +372,8 @@ def predict_sample(table, t_wl_sae):
     """Discharging margin in mV of one sample with its own wordline to SAE time."""
     table = validate_table(table)
     waveform = Waveform(table, t_wl_sae)
-    return 1e3 * (table["refn"] - table["kick"] - waveform.voltage(t_wl_sae))
+    v_fall = waveform.voltage(t_wl_sae)
+    return 1e3 * (reference(table, v_fall) - table["kick"] - v_fall)
 
 
 def predicted_samples(table, draws=DRAWS, seed=SEED):
@@ -387,7 +396,7 @@ def predicted_samples(table, draws=DRAWS, seed=SEED):
         weight = (scale - grid[index]) / (grid[index + 1] - grid[index])
         draw = np.arange(draws)
         fall = (1 - weight) * voltage[index, draw] + weight * voltage[index + 1, draw]
-    return wl_sae, table["refn"] - table["kick"] - fall
+    return wl_sae, reference(table, fall) - table["kick"] - fall
 
 
 def accept(pred_mean, pred_sigma, samples):
@@ -440,13 +449,16 @@ def figures(table):
 
     # early edge and its spreads
     t_early = fall.crossing
-    slope = -fall.slope(t_early)
-    level = refn - kick
+    level = fall.voltage(t_early)
+    # REFN follows the bitline down, so the difference opens a little slower
+    follow = float(np.interp(level, table["v"], np.gradient(table["refn_droop"], table["v"])))
+    slope = -fall.slope(t_early) * (1 + follow)
     capacitance = float(np.interp(level, table["v"], table["c_rbl"]))
-    cell = table["i_cell_sigma_rel"] * fall.charge(t_early) / capacitance / slope
+    cell = table["i_cell_sigma_rel"] * fall.charge(t_early) / capacitance * (1 + follow) / slope
+    held_margin = v_held - reference(table, v_held) - kick
     spread = Spread(window=t_sae - t_early, slope=slope, macro=table["t_wl_sae_sigma"], cell=cell,
                     offset=table["offset_sigma"], noise=table["noise_sigma"],
-                    held_margin=v_held - refn - kick, held_slope=held.slope(t_sae))
+                    held_margin=held_margin, held_slope=held.slope(t_sae))
     terms = np.array([spread.macro, cell, spread.offset / slope, spread.noise / slope])
     total = math.sqrt(np.sum(terms ** 2))
     _, (_, *held_sigmas) = mechanisms(spread)
@@ -467,7 +479,7 @@ def figures(table):
     return {
         "swing_fall_mv": 1e3 * (vddp - v_fall),
         "rbl_diff_mv": 1e3 * (v_held - v_fall),
-        "margin_fall_mv": 1e3 * (level - v_fall),
+        "margin_fall_mv": 1e3 * (reference(table, v_fall) - kick - v_fall),
         "margin_held_mv": 1e3 * spread.held_margin,
         "t_early_ns": 1e9 * t_early,
         "slope_v_per_ns": 1e-9 * slope,

@@ -307,9 +307,14 @@ def read_timing(signals, vdd):
     if not falls:
         raise BenchError("column read: neither amplifier output falls after SAE")
 
+    # REFN against the discharging RBL between the wordline's start and SAE
+    window = (time >= wordline_start) & (time <= sae_fall)
+    refn_start = float(np.interp(wordline_start, time, refn))
     return {
+        "droop_rbl": rbl[window],
+        "droop": refn_start - refn[window],
         "vddp": float(np.interp(wordline_start, time, rbl)),
-        "refn": float(np.interp(wordline_start, time, refn)),
+        "refn": refn_start,
         "t_wl_rise": wordline_end - wordline_start,
         "t_clk_wl": wordline_half - clock_edge,
         "t_wl_sae": sae_fall - wordline_half,
@@ -342,6 +347,25 @@ def column_read(settings):
 # ------------------------------------------------------------------------------
 # Cell currents
 # ------------------------------------------------------------------------------
+
+def droop_curve(levels, rbl, droop):
+    """REFN's fall below its sampled level at each bitline level of the grid.
+
+    Only the points where RBL reaches a new low count, so the curve is single
+    valued. Above the highest of them the fall is that point's, below the
+    lowest it stays at the last one.
+    """
+    rbl = np.asarray(rbl, dtype=float)
+    droop = np.asarray(droop, dtype=float)
+    if rbl.size < 3 or rbl.size != droop.size or not np.all(np.isfinite(rbl)) or not np.all(np.isfinite(droop)):
+        raise BenchError("column read: too few or bad REFN points between the wordline and SAE")
+    lowest = np.minimum.accumulate(rbl)
+    keep = np.concatenate(([True], lowest[1:] < lowest[:-1]))
+    rbl, droop = rbl[keep][::-1], droop[keep][::-1]
+    if rbl.size < 3:
+        raise BenchError("column read: RBL does not fall between the wordline and SAE")
+    return np.interp(levels, rbl, droop)
+
 
 def grid(top, points=GRID_POINTS):
     return np.linspace(0.0, top, points)
@@ -630,6 +654,7 @@ def block_numbers(table, extra):
         "i_leak_na_at_vddp": float(np.interp(table["vddp"], v, table["i_leak"])) * 1e9,
         "c_rbl_ff_at_vddp": float(np.interp(table["vddp"], v, table["c_rbl"])) * 1e15,
         "c_rbl_ff_at_zero": float(table["c_rbl"][0]) * 1e15,
+        "refn_droop_mv_at_refn": float(np.interp(table["refn"], v, table["refn_droop"])) * 1e3,
         "c_refn_ff_at_refn": float(np.interp(table["refn"], v, table["c_refn"])) * 1e15,
         "i_cell_sigma_pct": table["i_cell_sigma_rel"] * 100,
         "t_wl_rise_ns": table["t_wl_rise"] * 1e9,
@@ -699,6 +724,7 @@ def run(settings):
         "wl_drive": wl_drive.tolist(),
         "c_rbl": c_rbl.tolist(),
         "c_refn": c_refn.tolist(),
+        "refn_droop": droop_curve(grid(top), read["droop_rbl"], read["droop"]).tolist(),
         "i_cell_sigma_rel": sigma_rel,
         "t_wl_rise": read["t_wl_rise"],
         "t_clk_wl": read["t_clk_wl"],

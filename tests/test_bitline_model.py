@@ -40,6 +40,7 @@ def flat_table(leak=0.0, sigma_rel=0.0, macro=0.0, offset=0.0, noise=0.0):
         "v": np.linspace(0.0, VDDP, points).tolist(),
         "i_cell": [CURRENT] * points, "i_held": [0.0] * points, "i_leak": [leak] * points,
         "n_leak": 15, "c_rbl": [CAPACITANCE] * points, "c_refn": [CAPACITANCE] * points,
+        "refn_droop": [0.0] * points,
         "v_wl": np.linspace(0.0, VDDP, points).tolist(), "wl_drive": np.linspace(0.0, 1.0, points).tolist(),
         "i_cell_sigma_rel": sigma_rel,
         "t_wl_rise": RISE, "t_clk_wl": 1.5e-9, "t_wl_sae": T_SAE, "t_wl_sae_sigma": macro,
@@ -464,3 +465,40 @@ def test_script_exits_non_zero():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "ascending" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# REFN following the bitline
+# ------------------------------------------------------------------------------
+
+def test_refn_droop_moves_margin_and_early_edge():
+    flat = bitline_model.figures(flat_table())
+    table = flat_table()
+    table["refn_droop"] = [0.05] * len(table["v"])
+    dropped = bitline_model.figures(table)
+    assert dropped["margin_fall_mv"] == pytest.approx(flat["margin_fall_mv"] - 50, abs=1e-6)
+    assert dropped["margin_held_mv"] == pytest.approx(flat["margin_held_mv"] + 50, abs=1e-6)
+    # 50 mV more to fall at the constant slope
+    assert dropped["t_early_ns"] - flat["t_early_ns"] == pytest.approx(0.05 / (CURRENT / CAPACITANCE) * 1e9, rel=1e-4)
+
+
+def test_refn_following_slows_the_opening():
+    table = flat_table()
+    # REFN falls by a tenth of the bitline's fall below the precharge level
+    table["refn_droop"] = (0.1 * (VDDP - np.array(table["v"]))).tolist()
+    figures = bitline_model.figures(table)
+    flat = bitline_model.figures(flat_table())
+    assert figures["slope_v_per_ns"] == pytest.approx(0.9 * flat["slope_v_per_ns"], rel=1e-3)
+    level = REFN - KICK - 0.1 * VDDP
+    assert figures["t_early_ns"] * 1e-9 * (CURRENT / CAPACITANCE) == pytest.approx(VDDP - level / 0.9, rel=1e-3)
+
+
+def test_refn_droop_missing_or_large_fails():
+    table = flat_table()
+    del table["refn_droop"]
+    with pytest.raises(bitline_model.ModelError, match="refn_droop"):
+        bitline_model.validate_table(table)
+    table = flat_table()
+    table["refn_droop"] = [VDDP] * len(table["v"])
+    with pytest.raises(bitline_model.ModelError, match="refn_droop"):
+        bitline_model.validate_table(table)

@@ -508,3 +508,29 @@ def test_figure_lines():
         model_bench.figure_lines([{"window_sigma": math.inf}])
     with pytest.raises(BenchError, match="finite"):
         model_bench.figure_lines([{"a": "12"}])
+
+
+# ------------------------------------------------------------------------------
+# REFN against the falling bitline
+# ------------------------------------------------------------------------------
+
+def test_droop_curve_known_answer():
+    rbl = np.concatenate(([1.60, 1.61], np.linspace(1.60, 0.40, 50)))
+    droop = 0.03 * (1.6 - rbl)
+    levels = np.array([0.0, 0.5, 1.0, 1.5, 1.7])
+    curve = model_bench.droop_curve(levels, rbl, droop)
+    assert curve[1:4] == pytest.approx(0.03 * (1.6 - levels[1:4]), abs=1e-9)
+    # held at the lowest point below it, and at the start level above it
+    assert curve[0] == pytest.approx(0.03 * 1.2)
+    assert curve[4] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("rbl, droop", [
+    ([1.6, 1.0], [0.0, 0.01]),
+    ([1.6, 1.2, 0.8], [0.0, 0.01]),
+    ([1.6, 1.2, math.nan, 0.8], [0.0, 0.01, 0.02, 0.03]),
+    ([1.6, 1.6, 1.6, 1.6], [0.0, 0.0, 0.0, 0.0]),
+])
+def test_droop_curve_bad_points_fail(rbl, droop):
+    with pytest.raises(BenchError):
+        model_bench.droop_curve(np.linspace(0, 1.6, 5), rbl, droop)

@@ -42,6 +42,8 @@ i_held                A       Selected cell storing the held value, wordline hig
 i_leak                A       One unselected cell in its worst leaking state
 n_leak                        Unselected cells on the bitline (15)
 c_rbl, c_refn         F       RBL and REFN capacitance at v, positive
+refn_droop            V       REFN's fall below refn while the discharging RBL is at v,
+                              from the transistor transient between the wordline and SAE
 v_wl                  V       Read wordline grid, strictly ascending, covering 0 to vddp
 wl_drive                      Read current of the discharging cell at v_wl with RBL at
                               refn, relative to its value with the wordline at vddp
@@ -60,7 +62,7 @@ transistor                    t_wl_sae, rbl_fall_at_sae, rbl_held_at_sae and ref
                               from one transient of the extracted column
 ====================  ======  ==========================================================
 
-The curves (v, i_cell, i_held, i_leak, c_rbl, c_refn) must have equal
+The curves (v, i_cell, i_held, i_leak, c_rbl, c_refn, refn_droop) must have equal
 lengths and at least 5 points, and are interpolated linearly in V. The
 currents flow out of RBL. i_cell must not be negative. v_wl and wl_drive
 have a length of their own, also at least 5 points, and wl_drive is
@@ -127,9 +129,21 @@ one.
 
 The equations are integrated with solve_ivp (RK45, rtol 1e-8), in steps of
 at most t_wl_rise/50 across the ramp, so that no step spans a corner of
-g(t). REFN is held at refn. It floats on c_refn after sampling, and its
-leakage is neglected. refn_drop_mv reports how far the transistor REFN sat
-below refn at SAE, which bounds that neglect.
+g(t).
+
+REFN floats on c_refn after sampling, and the amplifier's input pair drags
+it down as the bitline of its own column falls (about 44 mV by SAE at ss).
+The model takes that fall as a curve of the bitline level, D(V) =
+refn_droop, read from the column transient, so REFN of the discharging read
+is
+
+.. math::
+
+   V_{REFN}(V) = refn - D(V)
+
+The curve comes from the same transient as the swing comparison, but the
+comparison reads RBL only, so it stays a check of the bitline equation.
+refn_drop_mv reports how far the transistor REFN sat below refn at SAE.
 
 4. Figures at SAE
 =================
@@ -140,7 +154,7 @@ The bitline figures are taken at t_wl_sae.
 
    swing\_fall = vddp - V_{fall}, \quad rbl\_diff = V_{held} - V_{fall}
 
-   margin\_fall = refn - kick - V_{fall}, \quad margin\_held = V_{held} - refn - kick
+   margin\_fall = V_{REFN}(V_{fall}) - kick - V_{fall}, \quad margin\_held = V_{held} - V_{REFN}(V_{held}) - kick
 
 The swing error against the transistors is taken at the transistor's own
 t_wl_sae, as the larger of the relative errors of the swing
@@ -173,17 +187,18 @@ the leakage in the block table accounts for.
 5. Early edge and spread
 ========================
 
-The early edge t_early is the time at which V_fall crosses refn - kick. The
-kick is the deterministic part of the amplifier's input error and is the
-offset allowance, while the random parts enter the spread. S is the slope
--dV_fall/dt at t_early. Each random part is turned into time at its own
+The early edge t_early is the time at which V_fall crosses V_REFN(V_fall) -
+kick. The kick is the deterministic part of the amplifier's input error and
+is the offset allowance, while the random parts enter the spread. S is the
+rate at which REFN - V_fall opens at t_early, -(1 + dD/dV) dV_fall/dt,
+because REFN follows the bitline down. Each random part is turned into time at its own
 level, as listed in the following table.
 
 ======  ================  ==================================================================
 Term    Drawn once per    Sigma in time
 ======  ================  ==================================================================
 macro   macro             sigma_m = t_wl_sae_sigma
-cell    cell              sigma_c = i_cell_sigma_rel Q_cell(t_early) / (C_RBL(refn - kick) S)
+cell    cell              sigma_c = i_cell_sigma_rel Q_cell(t_early) (1 + dD/dV) / (C_RBL S)
 column  column            sigma_o = offset_sigma / S
 read    read              sigma_n = noise_sigma / S
 ======  ================  ==================================================================
@@ -283,10 +298,10 @@ Figure                 Unit    Content
 =====================  ======  ====================================================
 swing_fall_mv          mV      Discharging swing at SAE
 rbl_diff_mv            mV      Held less discharging RBL at SAE
-margin_fall_mv         mV      Discharging RBL below refn - kick at SAE
-margin_held_mv         mV      Held RBL above refn + kick at SAE
+margin_fall_mv         mV      Discharging RBL below REFN - kick at SAE
+margin_held_mv         mV      Held RBL above REFN + kick at SAE
 t_early_ns             ns      Early edge from the wordline's 50 % point
-slope_v_per_ns         V/ns    Discharging slope at the early edge
+slope_v_per_ns         V/ns    Opening rate S of REFN - RBL at the early edge
 sigma_macro_ns         ns      Macro term
 sigma_cell_ns          ns      Cell term
 sigma_column_ns        ns      Column term
@@ -316,7 +331,8 @@ The noise is a .noise estimate of the amplifier's input-referred noise,
 because ngspice devices are silent in transient and the latch is clocked.
 The following effects are neglected:
 
-- the leakage of REFN, and of RBL before the wordline starts to rise
+- the leakage of RBL before the wordline starts to rise, and any change of
+  REFN's fall with the mismatch samples
 - the shape of the real wordline, which is taken as a linear ramp, so its
   overshoot and settling after the 90 % point are not modelled
 - the dependence of the wordline drive on RBL, which is measured at refn
