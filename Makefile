@@ -107,7 +107,8 @@ crossings: all
 # ------------------------------------------------------------------------------
 
 # Seeded samples of the column at ss, fs and ss at 85 C, and of the whole macro
-# at ss. Sample k uses seed k in every set. A macro run holds about 3.5 GB, so
+# at ss, then the bitline model at the same corners against them. Sample k
+# uses seed k in every set. A macro run holds about 3.5 GB, so
 # the macro call gets -j 5, which keeps it to five runs at once.
 yield: COLUMN_SAMPLES = 40
 yield: MACRO_SAMPLES  = 10
@@ -124,6 +125,13 @@ yield: all layout
 	$(YIELD_SIM) macro --corner ss --samples $(MACRO_SAMPLES) -j $(MACRO_JOBS) --out build/yield/macro_ss > build/yield/macro_ss.log 2>&1 || test $$? -eq 1
 	$(PYTHON) scripts/yield.py build/yield column_ss=$(COLUMN_SAMPLES) column_fs=$(COLUMN_SAMPLES) \
 	    column_ss_85=$(COLUMN_SAMPLES) macro_ss=$(MACRO_SAMPLES)
+	$(YIELD_SIM) model --corner ss,fs -j 2 --out build/yield/model > build/yield/model.log 2>&1
+	$(YIELD_SIM) model --corner ss --at temp=85 --out build/yield/model_85 > build/yield/model_85.log 2>&1
+	$(PYTHON) scripts/model_check.py build/yield/yield.csv --seed 23 \
+	    column_ss=build/yield/model/spec/model/ss/block_table.json \
+	    column_fs=build/yield/model/spec/model/fs/block_table.json \
+	    column_ss_85=build/yield/model_85/spec/model/ss_temp_85.0/block_table.json > build/yield/model_check.md
+	cat build/yield/yield.md build/yield/model_check.md
 
 clean:
 	rm -rf build
