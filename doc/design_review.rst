@@ -375,6 +375,102 @@ by the second review of the guard.
        margin 1486 mV.
      - column bench, held_margin_mv and fall_margin_mv in every sample
 
+The review of the drawn column read its netlists and benches and ran the
+column bench with 40 seeded samples at ss, 10 at ss and 85 C and the CI's
+own samples, and a second review of the changed plan followed. Their
+findings are items 39 to 46 below. The figures after each fix come from the
+sae_window block testbench, from `make yield` on the circuits of commit
+2c10e00 (extracted column) and from the model bench, as section 2.9 of
+README sets out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - CLK to SAE had a sigma of 0.46 ns over 40 column samples at ss, and
+       the discharging margin followed it (mean 987 mV, sigma 317 mV, about
+       3.1 sigma). Seed 23 fired SAE 1.16 ns early with the discharging RBL
+       41 mV above REFN. SAE comes from one delay that the macro shares, so
+       about one macro in a thousand would misread at ss.
+     - high
+     - The delay is fed from a 4.0/0.6 um diode of its own in the bias
+       block (an eighth of the old diode's threshold error), its sinks and
+       its PMOS sources are copies of that diode and of a static PMOS
+       reference, and the amplifiers keep their own 1.0/0.15 um VCAS diode.
+       CLK to SAE sigma is now 0.090 ns at ss and 0.069 ns at fs over 40
+       samples, the least discharging margin 815 mV at ss and 714 mV at
+       fs, and the model puts the early edge 10.2 sigma from SAE at ss.
+     - sae_window block testbench; `make yield`; model bench,
+       window_sigma at every corner
+   * - 40
+     - The planned read error rate added only the offset and the noise to
+       the margin and would print about 1e-30 while the samples showed
+       3 sigma.
+     - high
+     - The model works the read in time. The wordline-to-SAE spread (one
+       draw a macro), one cell's read current, the offset and the .noise
+       estimate are each turned into time through the slope at the early
+       edge. The timing term is now the largest (0.085 ns at ss, against
+       0.02 ns for the cell and 0.006 ns for the offset).
+     - model bench read_error_rate; tests of the bitline model
+   * - 41
+     - The locked access_time and bitline_difference rows named no cell, so
+       a bench that dropped the drawn column would still have fed them.
+     - low
+     - Both rows name the column as their cell in the locked limits, which
+       the project copies unchanged.
+     - signoff run, which fails the row if its bench does not hold the
+       column
+   * - 42
+     - The same spread moved the access time. Ten macro samples at ss gave
+       4.70 to 6.63 ns (sigma 0.58 ns), and one missed 6 ns.
+     - high
+     - The delay change above. The macro samples at ss and the model's
+       access time at 3 sigma between macros are given in section 2.9 of
+       README.
+     - `make yield` (macro at ss); model bench access_3sigma_ns
+   * - 43
+     - A margin in volts turned into sigma through a regression slope
+       understated the early tail, because the bitline flattens by SAE.
+     - medium
+     - The model takes the early edge from its own waveform and turns each
+       spread into time there. It is set against single samples by their
+       own wordline-to-SAE time.
+     - model_check against the samples of `make yield` (seed 23)
+   * - 44
+     - A quadrature sum mixed a per-macro term with per-cell and per-column
+       terms, and one-sided 6 sigma is 1e-9, not 1e-12.
+     - medium
+     - The model prints the error rate of one bit read and the share of
+       macros that hold a misreading cell (256 cells, the offset drawn once
+       a column, the timing once a macro), each in its own units.
+     - model bench macro_fail_share; tests that a per-macro term counts once
+       a macro
+   * - 45
+     - The delay's sinks ran at low overdrive on VCAS, so 10 mV of VCAS
+       error was worth 0.44 to 0.66 ns of delay, and nothing budgeted what
+       was left of the 16-amplifier kick at the next SAE.
+     - medium
+     - The delay no longer shares VCAS. The shift of CLK to SAE at the
+       first read after a wake and at a read right after all 16 amplifiers
+       flipped is at most 0.032 ns at every corner and crossing (budget
+       0.1 ns), against -0.21 ns after a flip before.
+     - sae_window block testbench, wake_shift_ns and flip_shift_ns
+   * - 46
+     - Forty samples leave a sigma uncertain by up to 1.23 times, so a
+       sample ratio of 6 can hide 4.9 sigma.
+     - medium
+     - The window is judged on the model, which is accepted only where the
+       samples' mean and sigma lie within their 95 % intervals around its
+       prediction.
+     - model_check in `make yield`
+
 2. Design failures found in simulation
 ======================================
 
@@ -536,3 +632,42 @@ Each has a design note with its cause and fix.
        Faster inverters ahead of the latch need the column redrawn, and the
        budget stays open.
      - macro bench access_ns; design note on the access time
+   * - With the sinks grown to 4.0/0.6 um, their source node falling at the
+       start of each ramp kicked VDLY down by about 90 mV, which recovered
+       within 2 ns and lengthened the delay by 1.5 ns at tt.
+     - medium
+     - The kick is the same in every cycle, so only the ramp and rise
+       capacitances were cut (3.8/0.5 and 3.1/0.5 um). The delay stays
+       within 11 % of tt at every corner and crossing.
+     - sae_window and sense_delay block testbenches at every corner and
+       crossing; design note on the SAE delay spread
+   * - A first copy deck for the model's SAE spread shared one bench IBIAS
+       reference among its copies and gave a sigma of 0.039 ns at ss,
+       against 0.085 to 0.11 ns with a bench mirror of its own in each
+       copy. The bench's IBIAS mirror (a 4/1 um PMOS pair) is part of every
+       column and macro sample, so the external bias current's tolerance
+       sets a large share of the spread between macros.
+     - medium
+     - Each copy of the model's spread deck carries its own bench mirror,
+       as the column and macro benches do, so the model and the samples
+       count the same spread. The datasheet must state the IBIAS accuracy
+       that the spread assumes.
+     - model bench (sae_spread copies); design note on the model's SAE
+       spread
+   * - The model's bitline ran about 100 mV ahead of the extracted column
+       0.2 ns after the wordline's 50 % point at ss (swing error 7.4 %),
+       because it drove the cell current in proportion to the wordline.
+     - medium
+     - The cell's drive is measured against the wordline voltage and the
+       wordline modelled as a ramp through it. The swing error is 2.0 % at
+       ss and at most 3.1 % at every corner.
+     - model bench swing_error_pct; model_swing row
+   * - Against the 40 samples at ss the model's discharging margin sat
+       67 mV high, outside the 95 % interval of the mean, because REFN
+       falls with its column's bitline (44 mV by SAE at ss) and the model
+       held it at its sampled level.
+     - medium
+     - REFN follows the discharging bitline by a curve taken from the
+       column transient. The model's mean (1066 mV) then lies within the
+       interval (1028 to 1105 mV) of the samples' 1032 mV.
+     - model_check in `make yield`; design note of the bitline model

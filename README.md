@@ -15,7 +15,8 @@ The blocks and their supplies are shown below.
  CLK --> control (ISO-gated clock buffer) --RWLEN, WWLEN--> row_decoder --RWL[15:0], WWL[15:0]--> column x16 --> iso_out x16 --> DOUT[15:0]
  EN, WE, ADDR, DIN --> |  PRE_N, WD[15:0]                 (16 bitcells, precharge, ref_sample,
                        +--> sae_delay --SAE--------------> write_driver, sense_amp, dout_latch)
- IBIAS --> bias --VCAS--> sense_amp x16, sae_delay
+ IBIAS --> bias --VCAS--> sense_amp x16
+               +--VDLY, VDLYP--> sae_delay
  VREF -------------------> ref_sample x16
 ```
 
@@ -246,7 +247,7 @@ No block stops working at a crossing. The blocks hold no kit resistor or capacit
 
 ## 3. Set-up and use
 
-The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 Two commands do all set-up on a fresh machine.
 
@@ -255,7 +256,7 @@ Two commands do all set-up on a fresh machine.
 | `make macro` | builds the sequencer netlist and the column layout and runs the main job, the whole-macro bench at tt |
 | `bash .ci/run` | installs what the tests use, builds the netlists and the column layout, runs pytest and then `signoff run` whole on signoff/wakesram.toml and signoff/column.toml |
 
-A whole-macro run holds about 3.5 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.5). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner), and `make crossings` runs every one at each crossing of section 2.8. `make layout` draws the column into build/layout.
+A whole-macro run holds about 3.5 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.5). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner), and `make crossings` runs every one at each crossing of section 2.8. `make layout` draws the column into build/layout. `make yield` runs the seeded mismatch samples of section 2.9 (about 80 minutes on 8 cores).
 
 ## 4. Operating conditions
 
@@ -280,7 +281,8 @@ The project's folders are listed below.
 | layout/ | the Magic script that draws the read column |
 | benches/ | the sign-off benches (macro, column, sense_offset, retention, column_alone), their shared fixture, and checkerboard.ic, stored_nodes.inc and sense_load.inc, which scripts/write_netlists.py writes |
 | benches/blocks/ | block testbenches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner CORNER` |
-| scripts/ | the sequencer build, the netlist writer, the finger merge (merge_fingers.py), the read-back measurement (readback.py), the convergence comparison (convergence.py) and the layout plot (plot_layout.py) |
+| benches/model/ | the block decks of the model bench |
+| scripts/ | the sequencer build, the netlist writer, the finger merge (merge_fingers.py), the read-back measurement (readback.py), the bitline model (bitline_model.py) and its bench (model_bench.py), the spread of the mismatch samples (yield.py) and the model against them (model_check.py), the convergence comparison (convergence.py) and the layout plot (plot_layout.py) |
 | signoff/ | the macro's sign-off configuration, the drawn column's (column.toml), the copied locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the design review table and one note per design failure |
