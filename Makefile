@@ -106,8 +106,9 @@ crossings: all
 # Mismatch spread, outside sign-off
 # ------------------------------------------------------------------------------
 
-# Seeded samples of the column at ss, fs and ss at 85 C, and of the whole macro
-# at ss, then the bitline model at the same corners against them. Sample k
+# Seeded samples of the column at ss, fs and ss at 85 C, of the whole macro at
+# ss and of the sae_window block testbench at ss, then the bitline model at the
+# same corners against them. Sample k
 # uses seed k in every set. A macro run holds about 3.5 GB, so
 # the macro call gets -j 5, which keeps it to five runs at once.
 yield: COLUMN_SAMPLES = 40
@@ -123,8 +124,9 @@ yield: all layout
 	$(YIELD_SIM) column --corner fs --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/column_fs > build/yield/column_fs.log 2>&1 || test $$? -eq 1
 	$(YIELD_SIM) column --corner ss --at temp=85 --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/column_ss_85 > build/yield/column_ss_85.log 2>&1 || test $$? -eq 1
 	$(YIELD_SIM) macro --corner ss --samples $(MACRO_SAMPLES) -j $(MACRO_JOBS) --out build/yield/macro_ss > build/yield/macro_ss.log 2>&1 || test $$? -eq 1
+	$(SIGNOFF) sim benches/blocks/sense.toml sae_window --corner ss --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/sae_window_ss > build/yield/sae_window_ss.log 2>&1 || test $$? -eq 1
 	$(PYTHON) scripts/yield.py build/yield column_ss=$(COLUMN_SAMPLES) column_fs=$(COLUMN_SAMPLES) \
-	    column_ss_85=$(COLUMN_SAMPLES) macro_ss=$(MACRO_SAMPLES)
+	    column_ss_85=$(COLUMN_SAMPLES) macro_ss=$(MACRO_SAMPLES) sae_window_ss=$(COLUMN_SAMPLES)
 	$(YIELD_SIM) model --corner ss,fs -j 2 --out build/yield/model > build/yield/model.log 2>&1
 	$(YIELD_SIM) model --corner ss --at temp=85 --out build/yield/model_85 > build/yield/model_85.log 2>&1
 	$(PYTHON) scripts/model_check.py build/yield/yield.csv --seed 23 \

@@ -20,21 +20,25 @@ FIGURES = {
                "wl_sae_ns": "run.log"},
     "macro": {"errors": "post.log", "access_ns": "post.log", "read_energy_pj": "post.log",
               "sae_delay_ns": "post.log", "wlen_margin_ns": "post.log"},
+    "sae_window": {"clk_sae_ns": "run.log", "wl_sae_ns": "run.log", "clkb_sae_ns": "run.log",
+                   "wake_shift_ns": "run.log", "flip_shift_ns": "run.log"},
 }
 
 # Figures in the spread table
 SPREAD = {
     "column": ["held_margin_mv", "fall_margin_mv", "rbl_diff_mv", "kick_mv", "clk_sae_ns", "wl_sae_ns"],
     "macro": ["access_ns", "sae_delay_ns", "wlen_margin_ns"],
+    "sae_window": ["clk_sae_ns", "wl_sae_ns", "clkb_sae_ns", "wake_shift_ns", "flip_shift_ns"],
 }
 
 # Each set is the output of one signoff sim call, named by its folder.
-#   name            bench     corner  temp  label
+#   name             bench         corner  temp  label
 SETS = {
-    "column_ss":    ("column", "ss",   0,    "column ss"),
-    "column_fs":    ("column", "fs",   85,   "column fs"),
-    "column_ss_85": ("column", "ss",   85,   "column ss 85 C"),
-    "macro_ss":     ("macro",  "ss",   0,    "macro ss"),
+    "column_ss":     ("column",     "ss",   0,    "column ss"),
+    "column_fs":     ("column",     "fs",   85,   "column fs"),
+    "column_ss_85":  ("column",     "ss",   85,   "column ss 85 C"),
+    "macro_ss":      ("macro",      "ss",   0,    "macro ss"),
+    "sae_window_ss": ("sae_window", "ss",   0,    "sae_window ss"),
 }
 
 PLACES = {"mv": 1, "ns": 3, "pj": 2}
@@ -89,10 +93,12 @@ def read_sample(folder, bench, seed, temperature):
         raise YieldError(f"{folder}: ran at {' '.join(f'{value:g}' for value in sorted(temperatures)) or 'no'} C, "
                          f"not {temperature} C")
 
-    texts = {"run.log": log, "post.log": read_text(os.path.join(folder, "post.log"))}
+    texts = {"run.log": log}
+    if "post.log" in FIGURES[bench].values():
+        texts["post.log"] = read_text(os.path.join(folder, "post.log"))
     figures = {name: read_figure(texts[source], name, os.path.join(folder, source))
                for name, source in FIGURES[bench].items()}
-    if figures["errors"] < 0 or figures["errors"] != int(figures["errors"]):
+    if "errors" in figures and (figures["errors"] < 0 or figures["errors"] != int(figures["errors"])):
         raise YieldError(f"{folder}: errors = {figures['errors']:g} is not a count")
     return figures
 
@@ -178,7 +184,8 @@ def correlation(first, second):
 
 def summarize(name, samples):
     bench = SETS[name][0]
-    summary = {"errors": int(sum(figures["errors"] for _, figures in samples)),
+    counted = "errors" in FIGURES[bench]
+    summary = {"errors": int(sum(figures["errors"] for _, figures in samples)) if counted else None,
                "figures": {figure: spread([(seed, figures[figure]) for seed, figures in samples])
                            for figure in SPREAD[bench]},
                "correlation": None}
@@ -201,7 +208,8 @@ def markdown(results):
              "|---|---|---|---|"]
     for name, (samples, summary) in results.items():
         tied = "" if summary["correlation"] is None else f"{summary['correlation']:+.2f}"
-        lines.append(f"| {SETS[name][3]} | {len(samples)} | {summary['errors']} | {tied} |")
+        errors = "" if summary["errors"] is None else summary["errors"]
+        lines.append(f"| {SETS[name][3]} | {len(samples)} | {errors} | {tied} |")
     lines += ["", "| Set | Figure | Mean | Sigma | Least | Seed | Largest | Seed |",
               "|---|---|---|---|---|---|---|---|"]
     for name, (_, summary) in results.items():

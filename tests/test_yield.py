@@ -252,3 +252,29 @@ def test_wrong_temperature_fails(tmp_path, capsys):
     log.write_text(log.read_text().replace("TEMP = 85.000000", "TEMP = 0.000000"))
     code, output = run(tmp_path, capsys)
     assert code == 1 and "ran at 0 C, not 85 C" in output.err
+
+
+# ------------------------------------------------------------------------------
+# Block testbench without a post script
+# ------------------------------------------------------------------------------
+
+def test_sae_window_set_reads_run_log_only(tmp_path, capsys):
+    base = os.path.join(tmp_path, "sae_window_ss", "spec", "sae_window")
+    shifts = [0.002, -0.004, 0.001]
+    for seed, (clk, shift) in enumerate(zip(CLK, shifts), 1):
+        folder = os.path.join(base, f"ss_sample_{seed}")
+        write_sample(folder, seed, 0, {"clk_sae_ns": clk, "wl_sae_ns": clk - 1.8, "clkb_sae_ns": clk - 0.2,
+                                       "wake_shift_ns": shift, "flip_shift_ns": -shift})
+        with open(os.path.join(folder, "post.log")) as handle:
+            lines = handle.read()
+        os.remove(os.path.join(folder, "post.log"))
+        with open(os.path.join(folder, "run.log"), "a") as handle:
+            handle.write(lines)
+    with open(os.path.join(tmp_path, "sae_window_ss.log"), "w") as handle:
+        handle.write("sae_window ss mismatch: clk_sae_ns=2.2..2.4\n")
+
+    code, out = run(tmp_path, capsys, ["sae_window_ss=3"])
+    assert code == 0, out.err
+    assert "| sae_window ss | 3 |  |  |" in out.out
+    assert "| sae_window ss | wake_shift_ns | -0.000 | 0.0032 | -0.004 | 2 | 0.002 | 1 |" in out.out
+    assert "| sae_window ss | flip_shift_ns | 0.000 | 0.0032 | -0.002 | 1 | 0.004 | 2 |" in out.out
