@@ -287,6 +287,45 @@ within pred_sigma sqrt(chi2(0.025, n-1) / (n-1)) to
 pred_sigma sqrt(chi2(0.975, n-1) / (n-1)), which is 0.78 to 1.22 times
 pred_sigma for 40 samples. Fewer than 3 samples are refused.
 
+The model was set against the 40 column samples of each set of `make yield`
+on the circuits of commit 2c10e00 (extracted column), with model runs of
+commit e8ac05f at the same corners (scripts/model_check.py). The
+discharging margin is compared as the column bench prints it, with the
+kick left in. The results are listed below.
+
+============  ==========  =========================  ===========  =====================  =======
+Set           Model mean  Interval of the mean, mV   Mean, mV     Interval of sigma, mV  Sigma
+============  ==========  =========================  ===========  =====================  =======
+ss, 0 C       1066.4      1027.5 to 1105.3           1032.5       94.7 to 148.4          131.8
+fs, 85 C      979.7       942.2 to 1017.2            936.5        91.3 to 143.1          128.3
+ss, 85 C      875.7       839.6 to 911.9             831.8        88.1 to 138.1          118.8
+============  ==========  =========================  ===========  =====================  =======
+
+The sigma lies inside its interval in all three sets and the mean at ss,
+while at fs and at ss and 85 C the model's mean sits 43 and 44 mV above the
+samples', outside its interval by 6 and 8 mV. The wordline to SAE time is
+inside both intervals at ss and fs, and its mean at ss and 85 C (1.134 ns)
+falls 1 ps short of the interval's lower end (1.135 ns). Three changes were
+tried on the way:
+
+- The wordline drive measured against the wordline voltage (section 3) took
+  the swing error at ss from 7.4 to 2.0 % and the model's mean at ss from
+  1168 to 1100 mV.
+- REFN following its bitline down (section 3) took it to 1066 mV, inside
+  the interval at ss.
+- The mean shift of the delay under mismatch was measured by running the
+  twelve delay copies once more with mismatch off at ss and 85 C. The
+  copies' mean moved 33 +- 21 ps later, against 25 +- 11 ps earlier in the
+  samples' wordline to SAE time, so it does not explain the samples' lower
+  margin and was not put into the model.
+
+What is left is mostly a lower mean of the samples than of the nominal
+transient at the same wordline to SAE time (24 mV at fs, from a straight
+fit of margin against timing over the samples). Its source has not been
+found. The shortfall is small against the window, whose early edge stands
+more than 10 sigma from SAE at every corner, and the model's acceptance at
+fs and at ss and 85 C stays open on the pending list.
+
 9. Printed figures
 ==================
 
