@@ -170,7 +170,7 @@ Against the run before (34.2 minutes, about 203 CPU minutes), two changes made t
 
 ### 2.7 Block testbenches
 
-The block testbenches hold one block or a small group with its real loads, on the schematic (the drawn column is not in them). Their figures below come from `make crossings CROSSINGS="tt ss ff sf fs ss_cold_hv ss_hot ff_hot_lv ff_cold ss_rc_low ff_rc_high"` on the circuits of commit cbb55fe, which runs every block testbench once at each sign-off corner and crossing. The budgets are the plan's own, not rows of the specification.
+The block testbenches hold one block or a small group with its real loads, on the schematic (the drawn column is not in them). Their figures below come from `make crossings CROSSINGS="tt ss ff sf fs ss_cold_hv ss_hot ff_hot_lv ff_cold ss_rc_low ff_rc_high"` on the circuits of commit cbb55fe, which runs every block testbench once at each sign-off corner and crossing. The rows of sense_decision, sense_bias, sense_delay and sae_window come from `signoff sim benches/blocks/sense.toml BENCH --corner` at the same eleven corners on the circuits of commit 2c10e00, whose bias block and SAE delay changed (section 2.9). The other blocks did not change, and seq_ramp, which holds the bias block and the delay, was not run again. The budgets are the plan's own, not rows of the specification.
 
 | Figure (testbench) | tt | ss | ff | sf | fs | Budget |
 |---|---|---|---|---|---|---|
@@ -180,13 +180,13 @@ The block testbenches hold one block or a small group with its real loads, on th
 | Cell write, ns (array_write) | 0.040 | 0.056 | 0.030 | 0.041 | 0.064 | <= 3 at sf |
 | RBL precharge from 0 V, ns (array_precharge) | 0.29 | 0.43 | 0.22 | 0.40 | 0.31 | <= 5 at ss |
 | Wordline rise, ns (array_wordline) | 0.114 | 0.132 | 0.093 | 0.123 | 0.131 | <= 0.6 at ss |
-| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.51 | 0.53 | 0.47 | 0.59 | 0.54 | <= 0.5 at ss |
+| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.52 | 0.55 | 0.47 | 0.62 | 0.56 | <= 0.5 at ss |
 | C_REFN against C_RBL, % (sense_refcap) | -8.0 | -3.0 | -7.2 | -2.7 | -1.5 | within 10 |
 | Differential kick at release, mV (sense_refcap) | 7.5 | 10.4 | -7.7 | 9.4 | 9.1 | <= 15 |
-| VCAS kick of 16 amplifiers, mV (sense_bias) | 48 | 42 | 55 | 41 | 47 | <= 30 |
-| Decision with 16 amplifiers, ns (sense_bias) | 0.63 | 0.69 | 0.55 | 0.77 | 0.65 |  |
-| VCAS error 20 ns after wake, mV (sense_bias) | 40.3 | 10.6 | 79.9 | 16.6 | 23.5 | <= 10 at ss |
-| SAE delay from the buffered clock, ns (sense_delay) | 2.59 | 3.05 | 2.40 | 2.72 | 2.66 | within 20 % of tt |
+| VCAS kick of 16 amplifiers, mV (sense_bias) | 48 | 42 | 56 | 42 | 48 | <= 30 |
+| Decision with 16 amplifiers, ns (sense_bias) | 0.65 | 0.73 | 0.56 | 0.82 | 0.66 |  |
+| VCAS error 20 ns after wake, mV (sense_bias) | 37.5 | 9.1 | 73.5 | 14.7 | 22.1 | <= 10 at ss |
+| SAE delay from the buffered clock, ns (sense_delay) | 2.94 | 3.18 | 3.07 | 2.98 | 2.91 | within 20 % of tt |
 | WLEN margin after predecode, ns (top_control) | 0.39 | 0.59 | 0.28 | 0.43 | 0.50 | >= 0.2 |
 | Output latch set, ns (top_output) | 0.34 | 0.56 | 0.26 | 0.54 | 0.37 |  |
 | VDDP to 95 % after HDR_N, ns (seq_wake) | 2.2 | 3.0 | 1.7 | 2.5 | 2.8 | <= 20 at ss |
@@ -198,8 +198,12 @@ The block testbenches hold one block or a small group with its real loads, on th
 | Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.5 | 2.5 | 2.8 | 2.1 | 2.5 | <= 10 |
 | Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.5 | 1.3 | 1.6 | 1.1 | 1.4 | <= 10 |
 | Reset releases not one-hot, of 21 (seq_reset) | 0 | 0 | 0 | 0 | 0 | 0 |
+| CLK to SAE, settled read, ns (sae_window) | 2.71 | 3.01 | 2.82 | 2.82 | 2.68 | within 20 % of tt |
+| Wordline to SAE, settled read, ns (sae_window) | 1.53 | 1.19 | 1.89 | 1.32 | 1.17 |  |
+| SAE shift at the first read after wake, ps (sae_window) | 0.1 | 0.2 | 0.3 | -0.1 | 0.0 | within 100 |
+| SAE shift after 16 amplifiers flipped, ps (sae_window) | -0.2 | -3.6 | -6.7 | -26.9 | -0.4 | within 100 |
 
-Four budgets of the plan are missed. The cascode on the tail switch pulls VCAS by 41 to 55 mV when 16 amplifiers fire, with three times the first build's decoupling, and the two-amplifier decision at ss takes 0.53 ns against 0.5 ns. Three attempts to cut the kick are recorded in the design note on the VCAS kick. The VCAS error 20 ns after wake is 10.6 mV at ss against 10 mV, and 16.6 to 80 mV at the other corners, where the budget does not apply, so the first read after a wake runs with a slightly faster SAE, and the retention bench reads both words correctly after it with every cell held.
+Two budgets of the plan are missed here. The cascode on the tail switch pulls VCAS by 42 to 56 mV when 16 amplifiers fire, with three times the first build's decoupling, and the two-amplifier decision at ss takes 0.55 ns against 0.5 ns. Three attempts to cut the kick are recorded in the design note on the VCAS kick. The VCAS error 20 ns after wake is 9.1 mV at ss and 0 C and 9.7 mV at ss and 85 C, within its 10 mV, and 14.7 to 74 mV at the other corners, where the budget does not apply. VCAS no longer feeds the SAE delay, so that error only moves the amplifiers' decision, and the delay's own shift at the first read after a wake is at most 32 ps at any corner or crossing.
 
 ### 2.8 Crossings
 
@@ -224,13 +228,13 @@ Their figures are listed below.
 | Cell write, ns (array_write) | 0.041 | 0.062 | 0.040 | 0.026 | 0.056 | 0.030 |
 | RBL precharge from 0 V, ns (array_precharge) | 0.29 | 0.38 | 0.29 | 0.23 | 0.43 | 0.22 |
 | Wordline rise, ns (array_wordline) | 0.111 | 0.139 | 0.120 | 0.103 | 0.132 | 0.093 |
-| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.48 | 0.59 | 0.53 | 0.42 | 0.53 | 0.47 |
+| Decision on 60 mV, 2 amplifiers, ns (sense_decision) | 0.48 | 0.60 | 0.54 | 0.42 | 0.55 | 0.47 |
 | C_REFN against C_RBL, % (sense_refcap) | -4.9 | -0.5 | -10.4 | -3.7 | -3.0 | -7.2 |
 | Differential kick at release, mV (sense_refcap) | 8.6 | 11.5 | -46.3 | 8.5 | 10.4 | -7.7 |
-| VCAS kick of 16 amplifiers, mV (sense_bias) | 49 | 47 | 48 | 49 | 42 | 55 |
-| Decision with 16 amplifiers, ns (sense_bias) | 0.58 | 0.73 | 0.65 | 0.52 | 0.69 | 0.55 |
-| VCAS error 20 ns after wake, mV (sense_bias) | 65.8 | 10.2 | 19.9 | 69.7 | 10.6 | 79.9 |
-| SAE delay from the buffered clock, ns (sense_delay) | 2.77 | 2.88 | 2.39 | 2.37 | 3.05 | 2.40 |
+| VCAS kick of 16 amplifiers, mV (sense_bias) | 50 | 47 | 48 | 50 | 42 | 56 |
+| Decision with 16 amplifiers, ns (sense_bias) | 0.59 | 0.76 | 0.67 | 0.52 | 0.73 | 0.56 |
+| VCAS error 20 ns after wake, mV (sense_bias) | 61.3 | 9.7 | 18.5 | 65.0 | 9.1 | 73.5 |
+| SAE delay from the buffered clock, ns (sense_delay) | 3.09 | 3.15 | 2.77 | 2.91 | 3.18 | 3.07 |
 | WLEN margin after predecode, ns (top_control) | 0.38 | 0.55 | 0.41 | 0.28 | 0.59 | 0.28 |
 | Output latch set, ns (top_output) | 0.36 | 0.50 | 0.34 | 0.26 | 0.56 | 0.26 |
 | VDDP to 95 % after HDR_N, ns (seq_wake) | 2.1 | 3.1 | 2.2 | 1.6 | 3.0 | 1.7 |
@@ -242,8 +246,12 @@ Their figures are listed below.
 | Highest periphery clock, cold, % of VDDP (seq_ramp) | 2.8 | 2.4 | 2.3 | 2.4 | 2.5 | 2.8 |
 | Highest periphery clock, warm, % of VDDP (seq_ramp) | 1.7 | 1.5 | 1.3 | 1.5 | 1.3 | 1.6 |
 | Reset releases not one-hot, of 21 (seq_reset) | 0 | 0 | 0 | 0 | 0 | 0 |
+| CLK to SAE, settled read, ns (sae_window) | 2.90 | 2.94 | 2.55 | 2.69 | 3.01 | 2.82 |
+| Wordline to SAE, settled read, ns (sae_window) | 1.71 | 1.15 | 1.33 | 1.83 | 1.19 | 1.89 |
+| SAE shift at the first read after wake, ps (sae_window) | -14.9 | 31.6 | 0.0 | 2.2 | 0.2 | 0.3 |
+| SAE shift after 16 amplifiers flipped, ps (sae_window) | -14.8 | -0.6 | -0.2 | 2.3 | -3.6 | -6.7 |
 
-No block stops working at a crossing. The blocks hold no kit resistor or capacitor, so the passives crossings (ss_rc_low, ff_rc_high) give the figures of ss and ff. Two budgets that hold at the sign-off corners are missed at ff_hot_lv (ff transistors at 1.62 V and 85 C): the reference capacitance falls 10.4 % short of the bitline's and the differential kick at release reaches -46 mV against 15 mV. The column bench at the same crossing (`signoff sim signoff/wakesram.toml column --corner ff --at vdd=1.62 --at vdda=1.62`, extracted column) read every word on the circuits of commit cbb55fe, with a held margin of 229 mV, a discharging margin of 1289 mV and a differential kick of 42 mV, so the miss stays a listed budget and no row is added. The VCAS wake error is 10.2 mV at ss_hot and 10.6 mV at ss_rc_low, as at ss, and larger at the ff crossings and at ss_cold_hv, where its budget (set at ss and 1.62 V) does not apply. The other misses are those of the sign-off corners.
+No block stops working at a crossing. The blocks hold no kit resistor or capacitor, so the passives crossings (ss_rc_low, ff_rc_high) give the figures of ss and ff. Two budgets that hold at the sign-off corners are missed at ff_hot_lv (ff transistors at 1.62 V and 85 C): the reference capacitance falls 10.4 % short of the bitline's and the differential kick at release reaches -46 mV against 15 mV. The column bench at the same crossing (`signoff sim signoff/wakesram.toml column --corner ff --at vdd=1.62 --at vdda=1.62`, extracted column) read every word on the circuits of commit cbb55fe, with a held margin of 229 mV, a discharging margin of 1289 mV and a differential kick of 42 mV, so the miss stays a listed budget and no row is added. The VCAS wake error is 9.7 mV at ss_hot and 9.1 mV at ss_rc_low, as at ss, and larger at the ff crossings and at ss_cold_hv, where its budget (set at ss and 1.62 V) does not apply. CLK to SAE in the sae_window testbench stays within 11 % of its tt value (2.71 ns) at every corner and crossing, from 2.55 ns at ff_hot_lv to 3.01 ns at ss. The other misses are those of the sign-off corners.
 
 ## 3. Set-up and use
 
