@@ -170,7 +170,7 @@ Against the run before (34.2 minutes, about 203 CPU minutes), two changes made t
 
 ### 2.7 Block testbenches
 
-The block testbenches hold one block or a small group with its real loads, on the schematic (the drawn column is not in them). Their figures below come from `make crossings CROSSINGS="tt ss ff sf fs ss_cold_hv ss_hot ff_hot_lv ff_cold ss_rc_low ff_rc_high"` on the circuits of commit cbb55fe, which runs every block testbench once at each sign-off corner and crossing. The rows of sense_decision, sense_bias, sense_delay and sae_window come from `signoff sim benches/blocks/sense.toml BENCH --corner` at the same eleven corners on the circuits of commit 2c10e00, whose bias block and SAE delay changed (section 2.9). The other blocks did not change, and seq_ramp, which holds the bias block and the delay, was not run again. The budgets are the plan's own, not rows of the specification.
+The block testbenches hold one block or a small group with its real loads, on the schematic (the drawn column is not in them). Their figures below come from `make crossings CROSSINGS="tt ss ff sf fs ss_cold_hv ss_hot ff_hot_lv ff_cold ss_rc_low ff_rc_high"` on the circuits of commit cbb55fe, which runs every block testbench once at each sign-off corner and crossing. The rows of sense_decision, sense_bias, sense_delay and sae_window come from `signoff sim benches/blocks/sense.toml BENCH --corner` at the same eleven corners on the circuits of commit 2c10e00, whose bias block and SAE delay changed (section 2.9). The other blocks did not change. seq_ramp, which holds the bias block and the delay, was run again at ss and ff only (`signoff sim benches/blocks/seq.toml seq_ramp --corner ss,ff`), and its wordline and clock peaks moved by at most 0.2 mV and 0.11 % of VDDP, with no flop clocked. The budgets are the plan's own, not rows of the specification.
 
 | Figure (testbench) | tt | ss | ff | sf | fs | Budget |
 |---|---|---|---|---|---|---|
