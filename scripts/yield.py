@@ -84,7 +84,8 @@ def read_sample(folder, bench, seed, temperature):
         raise YieldError(f"{folder}: run.sp sets seed {' '.join(seeds) or 'none'}, not {seed}")
 
     log = read_text(os.path.join(folder, "run.log"))
-    if not re.search(r"(?m)^ngspice-\S+ done\s*$", log):
+    # a deck that quits from .control ends on the done line, one that does not on the note
+    if not re.search(r"(?m)^(?:ngspice-\S+ done|Note: Simulation executed from \.control section)\s*$", log):
         raise YieldError(f"{folder}: run.log has no end, so the run did not finish")
     if match := FAILED_MEASURE.search(log) or SPICE_ERROR.search(log):
         raise YieldError(f"{folder}: run.log reports {match.group(0).strip()!r}")

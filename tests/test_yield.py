@@ -268,8 +268,10 @@ def test_sae_window_set_reads_run_log_only(tmp_path, capsys):
         with open(os.path.join(folder, "post.log")) as handle:
             lines = handle.read()
         os.remove(os.path.join(folder, "post.log"))
-        with open(os.path.join(folder, "run.log"), "a") as handle:
-            handle.write(lines)
+        with open(os.path.join(folder, "run.log")) as handle:
+            log = handle.read().replace("ngspice-45 done", "")
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write(log + lines + "Note: Simulation executed from .control section \n")
     with open(os.path.join(tmp_path, "sae_window_ss.log"), "w") as handle:
         handle.write("sae_window ss mismatch: clk_sae_ns=2.2..2.4\n")
 
