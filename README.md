@@ -1,6 +1,6 @@
 # wakesram
 
-wakesram is a 16-word by 16-bit SRAM hard macro on SKY130 that holds per-queue state in an Ethernet line-card chip. The array holds 256 8T cells on their own supply VDDA, so it keeps its data while the periphery rail VDDP is switched off by a PMOS sleep header between packet bursts. A wake sequencer on the always-on supply VDD drives the header, the isolation clamps and READY. Each column is read by a single-ended NMOS-input dynamic latch with a clocked tail switch and a VCAS-biased cascode on that switch, so the tail current and the pair's overdrive stay put while the read bitline falls. The latch compares the read bitline with REFN, a node that samples the external reference VREF through a copy of the precharge device and floats on a matched capacitance, so the latch's kickback is common-mode. The macro is built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells for 1.62 to 1.98 V, 0 to 85 C and a 50 MHz clock.
+wakesram is a 16-word by 16-bit SRAM hard macro on SKY130 that holds per-queue state in an Ethernet line-card chip. The array holds 256 8T cells on their own supply VDDA, so it keeps its data while the periphery rail VDDP is switched off by a PMOS sleep header between packet bursts. A wake sequencer on the always-on supply VDD drives the header, the isolation clamps and READY. Each column is read by a single-ended NMOS-input dynamic latch with a clocked tail switch and a VCAS-biased cascode on that switch, so the tail current and the pair's overdrive stay put while the read bitline falls. The latch compares the read bitline with REFN, a node that samples the external reference VREF through a copy of the precharge device and floats on a matched capacitance, so the latch's kickback is common-mode. Sense enable follows the clock by one fixed delay, biased from a large diode of its own so that its spread between macros stays near 0.09 ns at ss, and a bitline model taken from block runs at each corner judges the read window in time. The macro is built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells for 1.62 to 1.98 V, 0 to 85 C and a 50 MHz clock.
 
 ## 1. Block diagram
 
@@ -22,7 +22,7 @@ The blocks and their supplies are shown below.
 
 ## 2. Results
 
-The figures of sections 2.1 to 2.3 and 2.6 come from one clean-clone run of `.ci/run` (fresh clone, empty HOME) on commit cbb55fe, which ran pytest (75 passed) and then `signoff run` on signoff/wakesram.toml and signoff/column.toml. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The macro, column and retention benches simulate the drawn column from its extraction (capacitance only) and every other block from its schematic, so their figures come from the extracted column. The kit's multi-finger logic cells are simulated with each group of parallel fingers as one finger with the multiplier m (spice/merged_*.spice, written by scripts/merge_fingers.py), which is the same circuit at every corner. The sense_offset bench and the block testbenches simulate schematics only.
+The figures of sections 2.1 to 2.3 and 2.6 come from one clean-clone run of `.ci/run` (fresh clone, empty HOME) on commit 6eae020, which ran pytest (234 passed) and then `signoff run` on signoff/wakesram.toml and signoff/column.toml. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The macro, column and retention benches simulate the drawn column from its extraction (capacitance only) and every other block from its schematic, so their figures come from the extracted column. The kit's multi-finger logic cells are simulated with each group of parallel fingers as one finger with the multiplier m (spice/merged_*.spice, written by scripts/merge_fingers.py), which is the same circuit at every corner. The sense_offset bench and the block testbenches simulate schematics only. The model bench simulates the extracted column in its column transient and capacitance runs and schematics in its other block runs, and its figures come from the bitline model.
 
 ### 2.1 Sign-off rows
 
@@ -33,18 +33,18 @@ The rows of the specification are listed in the following table. The last line f
 | function_tt, bit errors at tt | 0 | 0 | tt | met |
 | function, bit errors | 0 | 0 | every corner | met |
 | function_mismatch, bit errors of one column, 10 samples a corner | 0 | 0 | all 50 samples | met |
-| access_time | <= 6 ns | 5.23 ns | ss | met |
-| bitline_difference | >= 120 mV | 1212 mV | fs | met |
-| sense_offset_sigma, 30 samples | <= 8 mV | 4.85 mV | tt | met |
-| wake_up | <= 80 ns | 60.3 ns | ss, 0 C | met |
+| access_time | <= 6 ns | 5.11 ns | ss | met |
+| bitline_difference | >= 120 mV | 1253 mV | fs | met |
+| sense_offset_sigma, 30 samples | <= 8 mV | 3.53 mV | tt | met |
+| wake_up | <= 80 ns | 60.2 ns | ss, 0 C | met |
 | sleep_current | <= 6 uA | 0.87 uA | ff | met |
 | sleep_current_stretch (stretch) | <= 2 uA | 0.87 uA | ff | met |
-| read_energy | <= 12 pJ | 10.32 pJ | tt | met |
-| model_swing | <= 10 % | no bench | | pending, model not built |
-| model_error_rate (stretch) | < 1e-9 | no bench | | not measured, model not built |
+| read_energy | <= 12 pJ | 10.47 pJ | tt | met |
+| model_swing | <= 10 % | 3.08 % | ff | met, from the model against the extracted column |
+| model_error_rate (stretch) | < 1e-9 | 6.8e-25 | ss | met, from the model |
 | sequencer rows (5) | | no bench | | pending, not built |
 
-The planted circuit fault (tests/faults/read_enable_gate.patch, the read wordline enable gated by WR) was caught by bitline_difference at every corner, and the planted layout fault by LVS.
+The planted circuit fault (tests/faults/read_enable_gate.patch, the read wordline enable gated by WR) was caught by bitline_difference at every corner. The planted model fault (tests/faults/read_buffer_length.patch, the bitcell schematic's read buffer at l=1.5 instead of 0.15) was caught by model_swing, and the planted layout fault by LVS. The sense offset's 30 samples are a new set of draws, because the bias block's new devices come before the amplifier in the netlist and shift the seeded sequence, and 3.53 mV against the 4.85 mV of the earlier set is within the sampling spread of a sigma from 30 samples (about 13 %) and the offset note's estimate of 5.0 mV.
 
 ### 2.2 Bench figures by corner
 
@@ -53,20 +53,22 @@ The figures of the sign-off benches in the same run are listed below. Errors are
 | Figure (bench) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Bit errors (macro) | 0 | 0 | 0 | 0 | 0 |
-| Access time, ns (macro) | 4.45 | 5.23 | 3.65 | 5.22 | 4.42 |
-| Read energy, pJ (macro) | 10.32 | 8.07 | 13.83 | 7.88 | 8.70 |
-| SAE delay from CLK, ns (macro) | 2.83 | 3.41 | 2.58 | 3.09 | 2.89 |
-| WLEN margin after predecode, ns (macro) | 0.410 | 0.659 | 0.297 | 0.515 | 0.536 |
+| Access time, ns (macro) | 4.29 | 5.11 | 4.14 | 5.01 | 4.29 |
+| Read energy, pJ (macro) | 10.47 | 8.27 | 13.99 | 8.10 | 8.83 |
+| SAE delay from CLK, ns (macro) | 2.91 | 3.26 | 2.94 | 3.06 | 2.85 |
+| WLEN margin after predecode, ns (macro) | 0.405 | 0.670 | 0.306 | 0.529 | 0.535 |
 | Bit errors, nominal (column) | 0 | 0 | 0 | 0 | 0 |
-| RBL difference at SAE, mV (column) | 1782 | 1371 | 1949 | 1602 | 1212 |
-| Held margin, mV (column) | 226 | 232 | 211 | 224 | 233 |
-| Discharging margin, mV (column) | 1496 | 1096 | 1655 | 1335 | 936 |
-| Differential kick, mV (column) | 44 | 45 | 27 | 37 | 39 |
+| RBL difference at SAE, mV (column) | 1799 | 1336 | 1931 | 1618 | 1253 |
+| Held margin, mV (column) | 227 | 233 | 204 | 232 | 234 |
+| Discharging margin, mV (column) | 1506 | 1056 | 1666 | 1327 | 969 |
+| Differential kick, mV (column) | 40 | 41 | 22 | 41 | 38 |
+| CLK to SAE, ns (column) | 2.74 | 3.03 | 2.82 | 2.85 | 2.69 |
+| Wordline to SAE, ns (column) | 1.54 | 1.21 | 1.90 | 1.38 | 1.19 |
 | Bit errors, 10 samples (column) | 0 | 0 | 0 | 0 | 0 |
-| Least RBL difference, mV (column samples) | 1386 | 528 | 1849 | 978 | 549 |
-| Least held margin, mV (column samples) | 218 | 228 | 209 | 229 | 230 |
-| Least discharging margin, mV (column samples) | 1107 | 273 | 1563 | 705 | 290 |
-| Largest differential kick, mV (column samples) | 55 | 56 | 42 | 58 | 51 |
+| Least RBL difference, mV (column samples) | 1770 | 1106 | 1931 | 1606 | 1001 |
+| Least held margin, mV (column samples) | 216 | 230 | 203 | 228 | 231 |
+| Least discharging margin, mV (column samples) | 1478 | 829 | 1657 | 1321 | 721 |
+| Largest differential kick, mV (column samples) | 46 | 50 | 36 | 45 | 46 |
 
 The retention bench runs where its rows ask, and its figures are listed in the next table. It reads words 4 and 5 after the second wake, so every column returns a 0 and a 1, and checks both stored nodes of all 256 cells at the end of the run (lost cells). Sleep current is averaged over the last 0.2 us before the second release. VCAS settling is the time from BIAS_EN to VCAS staying within 10 mV of its value just before the next SAE.
 
@@ -74,14 +76,14 @@ The retention bench runs where its rows ask, and its figures are listed in the n
 |---|---|---|---|
 | Bit errors | 0 | 0 | 0 |
 | Lost cells | 0 | 0 | 0 |
-| Wake-up, ns | 60.3 | 60.0 | 58.5 |
-| Sleep current, uA | 0.33 | 0.34 | 0.87 |
-| VCAS settling after BIAS_EN, ns | 8.5 | 19.8 | 36.3 |
+| Wake-up, ns | 60.2 | 60.1 | 59.1 |
+| Sleep current, uA | 0.33 | 0.35 | 0.86 |
+| VCAS settling after BIAS_EN, ns | 9.8 | 19.8 | 36.3 |
 | VDDP at the first release, mV | -0.1 | -0.1 | 0.0 |
 
-The sense_offset bench gave a sigma of 4.85 mV and a mean of 0.22 mV from 30 samples at tt. Outside sign-off, on the circuits before the bias block's decoupling was tripled, 30 samples each gave 4.61 mV at ss and 5.13 mV at ff (schematic, `signoff sim ... sense_offset --samples 30`). The output latch's state moves the nominal offset by less than 0.1 mV at tt, ss and ff.
+The sense_offset bench gave a sigma of 3.53 mV and a mean of -0.10 mV from 30 samples at tt (4.85 mV and 0.22 mV on the earlier draws of commit cbb55fe). Outside sign-off, on the circuits before the bias block's decoupling was tripled, 30 samples each gave 4.61 mV at ss and 5.13 mV at ff (schematic, `signoff sim ... sense_offset --samples 30`). The output latch's state moves the nominal offset by less than 0.1 mV at tt, ss and ff.
 
-The plan's budgets hold for the offset sigma (6 mV), the WLEN margin (0.2 ns), the held and the discharging margin in every sample (150 mV), the VCAS settling at ss (20 ns) and the guard (section 2.4). The SAE delay's mirror is four repeated copies of each device, which halved its spread between samples and raised the least discharging margin at ss from 75 to 273 mV (design note on the SAE delay spread). The budgets are missed for the access time (4.8 ns, 5.23 ns at ss), the read energy (8 pJ at tt, 10.32 pJ), the VCAS kick (30 mV, section 2.7) and the VCAS error after wake at ss (10 mV, 10.6 mV at 0 C). The bias block's tripled decoupling cut the access time at sf from 5.74 to 5.22 ns, and the rest of the miss is set by the amplifier's decision and the output latch's inverters (design note on the access time). At ff the read energy is 13.83 pJ, over the 12 pJ that the specification sets at tt only. These misses are entered in the design review table and on the pending list.
+The plan's budgets hold for the offset sigma (6 mV), the WLEN margin (0.2 ns), the held and the discharging margin in every sample (150 mV), the VCAS settling at ss (20 ns) and the guard (section 2.4). The SAE delay now runs from a diode of its own, which cut its spread between samples at ss from 0.46 to 0.09 ns and raised the least discharging margin of the ten samples at ss from 273 to 829 mV (section 2.9). The VCAS error after wake at ss is back within its 10 mV (section 2.7). The budgets are missed for the access time (4.8 ns, 5.11 ns at ss), the read energy (8 pJ at tt, 10.47 pJ) and the VCAS kick (30 mV, section 2.7). The rest of the access time is set by the amplifier's decision and the output latch's inverters (design note on the access time). The delay no longer shortens at ff, so the access time there rose from 3.65 to 4.14 ns. At ff the read energy is 13.99 pJ, over the 12 pJ that the specification sets at tt only. These misses are entered in the design review table and on the pending list.
 
 ### 2.3 Column layout
 
@@ -144,29 +146,20 @@ The held margin and the kick of the column, and the access time and WLEN margin 
 
 ### 2.6 CPU time and memory
 
-Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 10 s during the CI run of section 2.1, so each time is short by up to 10 s and runs shorter than 10 s are partly missed. The whole of `.ci/run` took 24.5 minutes (1,467 s) on 8 cores and about 157 CPU minutes summed over its simulations (154 sampled, and about 3 for the short sense_offset and column_alone runs), inside the budget of 30 minutes and 200 CPU minutes. The spec check of signoff/wakesram.toml took 1,365 s and its planted fault 79 s. A second clean-clone run on commit d884f40, whose changes after cbb55fe are documents and one Makefile comment, gave the same figures and took 26.9 minutes (1,612 s) and about 173 CPU minutes, because its macro runs took 811 to 901 CPU-s. The CPU time of one run varies by about 10 % between runs on this machine. The runs of the first are listed below.
+Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 5 s during the CI run of section 2.1, so each time is short by up to 5 s. The whole of `.ci/run` took 50.6 minutes (3,034 s) on 8 cores and about 303 CPU minutes summed over its simulations, against the budget of 30 minutes and 200 CPU minutes, so the budget is missed and stands on the pending list. The spec check of signoff/wakesram.toml took 2,694 s and its two planted faults 299 s. The runs are listed below.
 
 | Bench | Runs | CPU of one run, s | CPU in all, s | Peak memory of one run |
 |---|---|---|---|---|
-| macro | 5 | 740 to 802 | 3,842 | 3.46 GB |
-| column (nominal and samples) | 55 | 55 to 119, mean 76 | 4,166 | 0.72 GB |
-| column, planted fault | 5 | 67 to 77 | 343 | 0.72 GB |
-| retention | 3 | 267 to 308 | 873 | 3.46 GB |
-| sense_offset | 30 | about 3.5 | about 105 | 0.18 GB |
-| column_alone (column.toml, with its fault) | 10 | about 5.5 | about 55 | 0.20 GB |
+| macro | 5 | 1,149 to 1,247 | 5,977 | 3.46 GB |
+| column (nominal and samples) | 55 | 140 to 221, mean 166 | 9,126 | 0.72 GB |
+| column, planted read-enable fault | 5 | 137 to 157 | 757 | 0.72 GB |
+| retention | 3 | 528 to 739 | 1,977 | 3.46 GB |
+| model (block runs and model) | 5 | 25 to 37 | about 160 | 0.76 GB |
+| model, planted read-buffer fault | 5 | 25 to 37 | about 160 | 0.76 GB |
+| sense_offset | 30 | 1 to 7 | 122 | 0.18 GB |
+| column_alone (column.toml, with its fault) | 10 | about 2 | 11 | 0.20 GB |
 
-The nominal runs at each corner are listed below, with their accepted time points.
-
-| Run | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| macro, CPU-s | 792 | 761 | 747 | 802 | 740 |
-| macro, time points | 7,100 | 6,799 | 7,102 | 7,088 | 6,911 |
-| column nominal, CPU-s | 63 | 73 | 71 | 70 | 57 |
-| column nominal, time points | 6,834 | 6,528 | 6,788 | 6,611 | 6,626 |
-
-The retention runs took 308 CPU-s and 2,204 time points at ss and 0 C, 298 CPU-s and 2,196 points at ss and 85 C, and 267 CPU-s and 2,332 points at ff. No corner takes far longer than the others.
-
-Against the run before (34.2 minutes, about 203 CPU minutes), two changes made the difference. The kit's multi-finger logic cells in the periphery and the bench drivers are simulated with each group of parallel fingers as one finger with the multiplier m, which cut a column run by about a fifth and a macro run by about a tenth. The retention bench reads two words after the second wake instead of sixteen and checks every stored node, which cut it from 41 to 27 cycles. The three retention runs still start last and run alone at the end, because the rows are taken in the locked order. A truncation tolerance that would bring the convergence target into agreement costs 1.4 to 1.6 times as much (section 2.5). The five macro runs and the three retention runs hold 3.5 GB each, and of eight jobs at most five are macro-size at once.
+The same benches took about 1.7 times the CPU of the earlier CI run on commit cbb55fe (24.5 minutes and 157 CPU minutes, with column runs of 55 to 119 s, macro runs of 740 to 802 s and retention runs of 267 to 308 s), and the change is not in the circuits. The column bench decks of commit 20ad366 (before this work) and of commit 6eae020, written by `signoff sim` and run side by side at tt by hand with ngspice on this machine after the CI run, each took 129 to 131 s with 6,827 and 6,870 accepted time points, and the retention bench at ss of both commits under `signoff sim` had used 533 CPU-s each and not finished when they were stopped, against 308 CPU-s for the whole run before. This machine now runs the sign-off about 1.7 times slower than the one that measured 24.5 minutes, with a steal time of about 3 % seen during the runs. The model bench adds about 5 CPU minutes with its fault. At this speed the CI run would need about 150 minutes on a 2-core machine, over the 120 minutes that CI allows, so cutting the column and macro benches' cycles is the first item on the pending list.
 
 ### 2.7 Block testbenches
 
@@ -252,6 +245,73 @@ Their figures are listed below.
 | SAE shift after 16 amplifiers flipped, ps (sae_window) | -14.8 | -0.6 | -0.2 | 2.3 | -3.6 | -6.7 |
 
 No block stops working at a crossing. The blocks hold no kit resistor or capacitor, so the passives crossings (ss_rc_low, ff_rc_high) give the figures of ss and ff. Two budgets that hold at the sign-off corners are missed at ff_hot_lv (ff transistors at 1.62 V and 85 C): the reference capacitance falls 10.4 % short of the bitline's and the differential kick at release reaches -46 mV against 15 mV. The column bench at the same crossing (`signoff sim signoff/wakesram.toml column --corner ff --at vdd=1.62 --at vdda=1.62`, extracted column) read every word on the circuits of commit cbb55fe, with a held margin of 229 mV, a discharging margin of 1289 mV and a differential kick of 42 mV, so the miss stays a listed budget and no row is added. The VCAS wake error is 9.7 mV at ss_hot and 9.1 mV at ss_rc_low, as at ss, and larger at the ff crossings and at ss_cold_hv, where its budget (set at ss and 1.62 V) does not apply. CLK to SAE in the sae_window testbench stays within 11 % of its tt value (2.71 ns) at every corner and crossing, from 2.55 ns at ff_hot_lv to 3.01 ns at ss. The other misses are those of the sign-off corners.
+
+### 2.9 SAE window and mismatch samples
+
+SAE fires one fixed delay after CLK, and that delay comes from one circuit shared by the whole macro, so its mismatch is a spread between macros. A read that SAE takes too early returns wrong data, and a late one only costs access time. CLK to SAE is therefore judged as a window. SAE must stand at least 6 sigma of its spread after the early edge, the time at which the discharging RBL crosses REFN less the residual kick, and the access time at 3 sigma of its spread between macros must stay within 6 ns, at ss, at ss and 85 C, at fs and at sf. With the delay as it was, CLK to SAE had a sigma of 0.46 ns over 40 column samples at ss, one sample in 40 read with its discharging bitline 41 mV above REFN at SAE, and ten macro samples at ss reached 6.63 ns.
+
+The delay now takes its current from a 4.0/0.6 um diode of its own in the bias block, sixteen times the old diode's area at the same W/L, and from a static PMOS reference fed by one copy of it. The amplifiers keep their own 1.0/0.15 um diode for VCAS, fed from that PMOS reference, so their kick on VCAS no longer reaches the delay. The design note on the SAE delay spread gives the steps and the block testbench figures.
+
+`make yield` ran on the circuits of commit 2c10e00, which later commits leave unchanged, with the extracted column in the column and macro benches and the block testbench sae_window on the schematic. Its summary is listed in the following table (build/yield/yield.md). Each column set is 40 seeded samples, the macro set 10, and no sample misread a bit.
+
+| Set | CLK to SAE, mean and sigma, ns | Wordline to SAE, mean and sigma, ns | Discharging margin, mean and sigma, mV | Least discharging margin, mV (seed) | Least held margin, mV |
+|---|---|---|---|---|---|
+| column, ss, 0 C | 3.036, 0.090 | 1.197, 0.097 | 1032, 132 | 815 (14) | 229.6 |
+| column, fs, 85 C | 2.698, 0.069 | 1.187, 0.069 | 936, 128 | 714 (38) | 229.8 |
+| column, ss, 85 C | 2.966, 0.070 | 1.134, 0.069 | 832, 119 | 642 (7) | 230.6 |
+| sae_window, ss, 0 C | 3.020, 0.088 | 1.212, 0.090 | | | |
+
+The macro samples at ss gave an access time of 5.168 ns mean with a sigma of 0.200 ns, from 4.947 ns (seed 9) to 5.536 ns (seed 6), and CLK to SAE of 3.206 ns with a sigma of 0.077 ns. The access time no longer follows SAE. The slowest sample (seed 6) fired SAE at 3.19 ns, near the mean, so what is left of the access spread is the amplifiers' decision and the output path of the slowest of 16 columns. Its mean plus 3 sigma is 5.77 ns, within 6 ns. The discharging margin still follows the SAE time (correlation +0.67 to +0.72), but its least value over the 120 column samples is 642 mV. In the sae_window testbench the first read after a wake moved SAE by at most 3 ps, and a read right after all 16 amplifiers flipped by at most 28 ps (budget 100 ps).
+
+The bitline model (section 2.10) predicts the spread of these samples from its own block runs at the same corner. Its prediction is set beside the samples in the next table (scripts/model_check.py, model runs of commit e8ac05f). A row is accepted where the samples' mean and sigma both lie within their 95 % intervals around the prediction.
+
+| Set | Figure | Model mean | Model sigma | Interval of the mean | Samples' mean | Interval of sigma | Samples' sigma | Accepted |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0 C | discharging margin, mV | 1066.4 | 121.6 | 1027.5 to 1105.3 | 1032.5 | 94.7 to 148.4 | 131.8 | yes |
+| ss, 0 C | wordline to SAE, ns | 1.208 | 0.085 | 1.181 to 1.235 | 1.197 | 0.066 to 0.103 | 0.097 | yes |
+| fs, 85 C | discharging margin, mV | 979.7 | 117.3 | 942.2 to 1017.2 | 936.5 | 91.3 to 143.1 | 128.3 | no |
+| fs, 85 C | wordline to SAE, ns | 1.193 | 0.073 | 1.170 to 1.217 | 1.187 | 0.057 to 0.089 | 0.069 | yes |
+| ss, 85 C | discharging margin, mV | 875.7 | 113.1 | 839.6 to 911.9 | 831.8 | 88.1 to 138.1 | 118.8 | no |
+| ss, 85 C | wordline to SAE, ns | 1.159 | 0.074 | 1.135 to 1.183 | 1.134 | 0.057 to 0.090 | 0.069 | no |
+
+The model is accepted at ss. At fs and at ss and 85 C its mean margin sits 43 and 44 mV above the samples', 6 and 8 mV outside the interval, while every sigma lies inside. Three attempts at the mean are recorded in the design note of the bitline model, and the miss stays on the pending list. Given each sample's own wordline to SAE time, the model puts seed 23 at 896 mV at ss against the 969 mV measured, at 851 against 863 mV at fs and at 718 against 759 mV at ss and 85 C. The difference at ss is less than one sigma of the cell current's part of the spread (about 90 mV there), which the model cannot know for one sample.
+
+The window judged on the model is listed below, from the same model runs (ss, fs, ss at 85 C) and from the sign-off run of section 2.1 (sf). The access time at 3 sigma in the model counts only the spread of CLK to SAE, and the macro samples above show that the decision and the output path add to it.
+
+| Corner | Early edge after the wordline, ns | Wordline to SAE, ns | Spread in time, ns | Early edge in sigma | Read error rate, one bit | Share of macros with a misreading cell | Access at 3 sigma (model), ns |
+|---|---|---|---|---|---|---|---|
+| ss, 0 C | 0.314 | 1.208 | 0.087 | 10.2 | 6.8e-25 | 6.5e-23 | 5.17 |
+| ss, 85 C | 0.332 | 1.159 | 0.077 | 10.7 | 5.6e-27 | 9.2e-25 | 5.18 |
+| fs, 85 C | 0.307 | 1.193 | 0.077 | 11.5 | 4.1e-31 | 7.7e-29 | 4.56 |
+| sf, 0 C | 0.187 | 1.377 | 0.082 | 14.5 | 4.6e-48 | 1.7e-46 | 5.07 |
+
+The early edge stands more than 10 sigma from SAE at every one of the four corners, so the 6 sigma budget holds, and the stretch row's read error rate (below 1e-9 at ss) is met with 6.8e-25. The timing term sets almost all of the spread (0.085 ns of 0.087 ns at ss, against 0.021 ns for one cell's read current, 0.004 ns for the offset and 0.0004 ns for the .noise estimate). The model's timing spread includes the bench's IBIAS mirror, as every column and macro sample does, and the design note on the model's SAE spread shows that it is a large share, so the window assumes an IBIAS source matched about as well as a 4/1 um PMOS mirror.
+
+### 2.10 Bitline model
+
+The bitline model (scripts/bitline_model.py, equations in its design note) integrates C_RBL(V) dV/dt = -g(V_WL) I_cell(V) - 15 I_leak(V) from the precharge level, with the cell's drive g measured against the wordline voltage, REFN following its bitline down by a curve of the column transient, and the residual kick subtracted. It works the read in time from the early edge of its own waveform. The model bench (scripts/model_bench.py, a command bench of sign-off) makes its own block runs at each corner through the sign-off header and netlist: DC sweeps of the schematic bitcell's read stack and wordline drive, 32 seeded cells at the REFN level for the read current's spread, AC runs on the extracted column for C_RBL(V) and C_REFN(V), one short transient of the extracted column for the kick, the wordline and SAE timing and the swing comparison, twelve seeded copies of the delay path in one run for the spread of SAE between macros, and a .noise run of the amplifier in its integration phase without KLU. The offset sigma comes from the kit's mismatch coefficients through the sizing equation of the offset note, not from samples. Its block numbers and figures in the CI run of section 2.1 are listed below.
+
+| Figure (model bench) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Cell read current at REFN, uA | 106.3 | 63.1 | 150.0 | 104.7 | 58.8 |
+| Its sigma over 32 cells, % | 6.5 | 8.7 | 5.2 | 6.7 | 9.0 |
+| C_RBL at VDDP and at 0 V, fF | 50.5, 37.0 | 50.9, 37.8 | 50.3, 36.9 | 50.0, 35.8 | 51.1, 38.3 |
+| C_REFN at REFN, fF | 49.8 | 50.2 | 49.4 | 49.3 | 50.3 |
+| Residual kick, mV | 40.2 | 41.5 | 22.5 | 40.9 | 38.2 |
+| Wordline to SAE, ns | 1.537 | 1.208 | 1.901 | 1.377 | 1.193 |
+| Its sigma between macros, ns | 0.087 | 0.085 | 0.130 | 0.081 | 0.073 |
+| Offset sigma, kit coefficients, mV | 4.99 | 4.99 | 4.99 | 4.99 | 4.99 |
+| Input noise, .noise estimate, mV rms | 0.54 | 0.44 | 0.76 | 0.46 | 0.65 |
+| Swing error against the extracted column, % | 0.25 | 1.99 | 3.08 | 0.24 | 0.94 |
+| Early edge after the wordline, ns | 0.174 | 0.314 | 0.113 | 0.187 | 0.307 |
+| Early edge in sigma | 15.6 | 10.2 | 13.8 | 14.5 | 11.5 |
+| Read error rate, one bit | 3.9e-55 | 6.8e-25 | 1.5e-43 | 4.6e-48 | 4.1e-31 |
+| Share of macros with a misreading cell | 1.3e-53 | 6.5e-23 | 5.9e-43 | 1.7e-46 | 7.7e-29 |
+| Access time, model, ns | 4.41 | 4.92 | 3.86 | 4.82 | 4.34 |
+| Access time at 3 sigma, model, ns | 4.68 | 5.17 | 4.25 | 5.07 | 4.56 |
+| CPU of the run, s | 34.9 | 36.5 | 36.5 | 24.5 | 25.5 |
+
+The swing error meets the specification's 10 % at every corner and the plan's 5 % target. At ff it is the error of the RBL difference, because the transistor's held RBL sits about 60 mV below VDDP at SAE, which neither the held cell's current nor the leakage in the block table accounts for. The model's access time comes from the column transient, whose clock carries a lighter load than the macro's, so it reads 0.2 to 0.3 ns below the macro bench (5.11 ns at ss), and its 3 sigma counts only the SAE spread. The noise is a .noise estimate of the amplifier at SAE high with both inputs at REFN and its outputs held near VDDP, weighted by the integration window (0.40 to 0.50 ns), because ngspice devices are silent in transient. The offset from the kit's coefficients has no beta term, because the kit models none. The planted model fault (read buffer at l=1.5 in the bitcell schematic) takes the read current to 27 to 31 % of its value and the swing error to 31 to 71 %, which model_swing catches at every corner.
 
 ## 3. Set-up and use
 
