@@ -108,9 +108,9 @@ crossings: all
 
 # Seeded samples of the column at ss, fs and ss at 85 C, of the whole macro at
 # ss and of the sae_window block testbench at ss, then the bitline model at the
-# same corners against them. Sample k
-# uses seed k in every set. A macro run holds about 3.5 GB, so
-# the macro call gets -j 5, which keeps it to five runs at once.
+# same corners against them. Sample k uses seed k in every set. A macro run
+# holds about 3.5 GB, so the macro call gets -j 5, which keeps it to five runs
+# at once.
 yield: COLUMN_SAMPLES = 40
 yield: MACRO_SAMPLES  = 10
 yield: MACRO_JOBS     = 5

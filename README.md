@@ -146,7 +146,7 @@ The held margin and the kick of the column, and the access time and WLEN margin 
 
 ### 2.6 CPU time and memory
 
-Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 5 s during the CI run of section 2.1, so each time is short by up to 5 s. The whole of `.ci/run` took 50.6 minutes (3,034 s) on 8 cores and about 303 CPU minutes summed over its simulations, against the budget of 30 minutes and 200 CPU minutes, so the budget is missed and stands on the pending list. The spec check of signoff/wakesram.toml took 2,694 s and its two planted faults 299 s. The runs are listed below.
+Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 5 s during the CI run of section 2.1, so each time is short by up to 5 s. The whole of `.ci/run` took 50.6 minutes (3,034 s) on 8 cores and about 303 CPU minutes summed over its simulations, against the budget of 30 minutes and 200 CPU minutes, so the budget is missed and stands on the pending list. The spec check of signoff/wakesram.toml took 2,694 s and its two planted faults 299 s. A second clean-clone run on commit 8756e4c, whose changes after 6eae020 are documents and the pending list, gave the same figures and verdicts and took 46.0 minutes (2,761 s). The runs of the first are listed below.
 
 | Bench | Runs | CPU of one run, s | CPU in all, s | Peak memory of one run |
 |---|---|---|---|---|
@@ -324,7 +324,7 @@ Two commands do all set-up on a fresh machine.
 | `make macro` | builds the sequencer netlist and the column layout and runs the main job, the whole-macro bench at tt |
 | `bash .ci/run` | installs what the tests use, builds the netlists and the column layout, runs pytest and then `signoff run` whole on signoff/wakesram.toml and signoff/column.toml |
 
-A whole-macro run holds about 3.5 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.5). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner), and `make crossings` runs every one at each crossing of section 2.8. `make layout` draws the column into build/layout. `make yield` runs the seeded mismatch samples of section 2.9 (about 80 minutes on 8 cores).
+A whole-macro run holds about 3.5 GB, and `make signoff` passes `-j 8` to `signoff run`. `make convergence` compares the column and macro benches at tt with a tight reference run (section 2.5). `make blocks` runs every block testbench once at tt (set `CORNER=ss` for another corner), and `make crossings` runs every one at each crossing of section 2.8. `make layout` draws the column into build/layout. `make yield` runs the seeded mismatch samples of section 2.9 and the model against them (about 100 minutes on this machine's 8 cores).
 
 ## 4. Operating conditions
 
