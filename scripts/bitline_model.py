@@ -50,6 +50,13 @@ def number(value, name):
     return value
 
 
+def check_grid(grid, name, vddp):
+    if np.any(np.diff(grid) <= 0):
+        raise ModelError(f"{name} is not strictly ascending")
+    if grid[0] > 0 or grid[-1] < vddp:
+        raise ModelError(f"{name} does not cover 0 to vddp")
+
+
 def validate_table(table):
     """Checked copy of a block table with the curves as float arrays."""
     if not isinstance(table, dict):
@@ -88,11 +95,7 @@ def validate_table(table):
         raise ModelError("curves have unequal lengths")
     if lengths.pop() < 5:
         raise ModelError("curves have fewer than 5 points")
-    grid = checked["v"]
-    if np.any(np.diff(grid) <= 0):
-        raise ModelError("voltage grid is not strictly ascending")
-    if grid[0] > 0 or grid[-1] < checked["vddp"]:
-        raise ModelError("voltage grid does not cover 0 to vddp")
+    check_grid(checked["v"], "voltage grid", checked["vddp"])
     if np.any(np.abs(checked["refn_droop"]) >= checked["vddp"] / 2):
         raise ModelError("refn_droop is not small against vddp")
     for key in ("c_rbl", "c_refn"):
@@ -109,10 +112,7 @@ def validate_table(table):
     if len(checked["v_wl"]) < 5:
         raise ModelError("v_wl and wl_drive have fewer than 5 points")
     levels = checked["v_wl"]
-    if np.any(np.diff(levels) <= 0):
-        raise ModelError("v_wl is not strictly ascending")
-    if levels[0] > 0 or levels[-1] < checked["vddp"]:
-        raise ModelError("v_wl does not cover 0 to vddp")
+    check_grid(levels, "v_wl", checked["vddp"])
     if np.any(checked["wl_drive"] < 0) or np.any(checked["wl_drive"] > 1.05):
         raise ModelError("wl_drive lies outside 0 to 1.05")
     if abs(np.interp(checked["vddp"], levels, checked["wl_drive"]) - 1) > 0.02:

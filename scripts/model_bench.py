@@ -53,7 +53,7 @@ WAVE_VECTORS = ("v(clk)", "v(rwl1)", "v(sae)", "v(dout0)", "v(xcol.rbl)", "v(xco
                 "v(xcol.hi_n)", "v(xcol.lo_n)")
 
 # Share of each pair's threshold difference that reaches the input, measured
-# by shifting one device (doc/notes/sense_offset_sizing.rst, section 6).
+# by shifting one device (design note on the offset sizing, section 6).
 OFFSET_PAIRS = (("xmin_hi", "xmin_lo", 0.98),
                 ("xmn_hi", "xmn_lo", 0.56),
                 ("xmp_hi", "xmp_lo", 0.02))
