@@ -25,23 +25,49 @@ vibias ib_src ibias 0
 * ==============================================================================
 * Stimulus through kit buffers (fingers merged) on the bench supply
 * ==============================================================================
-* The array starts with word 0 set and every other word clear. The address
-* counts from word 0 at edge 1, so edge 1 reads word 0 (held against 15
-* leaking cells) and edge 2 reads word 1 (discharging). Edges 3 to 66 write
-* the checkerboard, read it, write its inverse and read it.
+* The array starts with word 0 set and every other word clear. Edge 1 reads
+* word 0 (held against 15 leaking cells) and edge 2 reads word 1
+* (discharging). Edges 3 to 11 write the checkerboard into the nine words
+* that change (0 and the odd words), because the even words already hold it.
+* Edges 12 to 59 read the checkerboard, write its inverse and read it, with
+* the address counting from word 0.
+* Each address bit is the sum of the first eleven edges' pattern and a
+* counter that starts at edge 13.
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 vrdy   rdy_s   0 {vdd}
 ven    en_s    0 pwl(0 0 {tin} 0 {tin + 0.1n} {vdd})
 vwe    we_s    0 pwl(0 0 {tin + 2*tck} 0 {tin + 2*tck + 0.1n} {vdd}
-+                    {tin + 18*tck} {vdd} {tin + 18*tck + 0.1n} 0
-+                    {tin + 34*tck} 0 {tin + 34*tck + 0.1n} {vdd}
-+                    {tin + 50*tck} {vdd} {tin + 50*tck + 0.1n} 0)
-va0    a0_s    0 pulse(0 {vdd} {tin + tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
-va1    a1_s    0 pulse(0 {vdd} {tin + 2*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
-va2    a2_s    0 pulse(0 {vdd} {tin + 4*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
-va3    a3_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
-vinv   inv_s   0 pulse(0 {vdd} {tin + 34*tck} 0.1n 0.1n {40*tck} {80*tck})
++                    {tin + 11*tck} {vdd} {tin + 11*tck + 0.1n} 0
++                    {tin + 27*tck} 0 {tin + 27*tck + 0.1n} {vdd}
++                    {tin + 43*tck} {vdd} {tin + 43*tck + 0.1n} 0)
+
+* words 0 1 0 1 3 5 7 9 11 13 15 at edges 1 to 11
+va0p   a0_s    a0_c pwl(0 0 {tin + tck} 0 {tin + tck + 0.1n} {vdd}
++                    {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
++                    {tin + 3*tck} 0 {tin + 3*tck + 0.1n} {vdd}
++                    {tin + 11*tck} {vdd} {tin + 11*tck + 0.1n} 0)
+va1p   a1_s    a1_c pwl(0 0 {tin + 4*tck} 0 {tin + 4*tck + 0.1n} {vdd}
++                    {tin + 5*tck} {vdd} {tin + 5*tck + 0.1n} 0
++                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
++                    {tin + 7*tck} {vdd} {tin + 7*tck + 0.1n} 0
++                    {tin + 8*tck} 0 {tin + 8*tck + 0.1n} {vdd}
++                    {tin + 9*tck} {vdd} {tin + 9*tck + 0.1n} 0
++                    {tin + 10*tck} 0 {tin + 10*tck + 0.1n} {vdd}
++                    {tin + 11*tck} {vdd} {tin + 11*tck + 0.1n} 0)
+va2p   a2_s    a2_c pwl(0 0 {tin + 5*tck} 0 {tin + 5*tck + 0.1n} {vdd}
++                    {tin + 7*tck} {vdd} {tin + 7*tck + 0.1n} 0
++                    {tin + 9*tck} 0 {tin + 9*tck + 0.1n} {vdd}
++                    {tin + 11*tck} {vdd} {tin + 11*tck + 0.1n} 0)
+va3p   a3_s    a3_c pwl(0 0 {tin + 7*tck} 0 {tin + 7*tck + 0.1n} {vdd}
++                    {tin + 11*tck} {vdd} {tin + 11*tck + 0.1n} 0)
+
+* address counter from edge 12
+va0c   a0_c    0 pulse(0 {vdd} {tin + 12*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
+va1c   a1_c    0 pulse(0 {vdd} {tin + 13*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
+va2c   a2_c    0 pulse(0 {vdd} {tin + 15*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
+va3c   a3_c    0 pulse(0 {vdd} {tin + 19*tck} 0.1n 0.1n {8*tck - 0.1n} {16*tck})
+vinv   inv_s   0 pulse(0 {vdd} {tin + 27*tck} 0.1n 0.1n {40*tck} {80*tck})
 
 xbclk  clk_s   0 0 bench bench clk     merged_buf_4
 xbrst  rst_s   0 0 bench bench peri_rst merged_buf_2
@@ -167,10 +193,12 @@ xload hload lload vref vref sae vcas vddp 0 sense_load
 .save v(clk) v(reset_n) v(sleep) v(ready) v(en) v(we) v(a0) v(a1) v(a2) v(a3) v(d0)
 + v(dout0) v(sae) v(xcol.rbl) v(xcol.refn) v(vdd) v(rwl1)
 
-* Device bypass cuts this run by about a fifth. The convergence target checks
-* this bench's figures with it against a tight reference without it.
+* Device bypass cuts this run by about a fifth, and a 2 ns largest step lets
+* the idle half of each cycle pass in a few steps. The convergence target
+* checks this bench's figures with both against a tight reference without
+* them.
 .option bypass=1
-.tran 0.5n {tedge + 67*tck}
+.tran 2n {tedge + 60*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode
 * does not run it a second time.

@@ -42,6 +42,7 @@ AC_FREQUENCY = 1e6
 NOISE_LOW = 1e3
 NOISE_PER_DECADE = 20
 HOLD_OHMS = 1e3
+CUT_STEP = "0.5n"
 CUT_CYCLES = 3
 CURRENT_FLOOR = 1e-15
 
@@ -138,8 +139,10 @@ def cut_column_bench(text, header, netlist, folder, wave, cycles=CUT_CYCLES):
     """The column bench cut to its first reads, with the waveform that the table needs."""
     title, body = split_title(text, "column bench")
     body = resolve_includes(body, folder)
-    body = one_substitution(r"(?m)^(\.tran\s+\S+\s+)\{\s*tedge\s*\+\s*\d+\s*\*\s*tck\s*\}[ \t]*$",
-                            rf"\g<1>{{tedge + {cycles}*tck}}", body, "'.tran STEP {tedge + N*tck}'")
+    # The cut is short, so it keeps the 0.5 ns largest step that the model's
+    # figures were checked with, where the whole bench takes 2 ns.
+    body = one_substitution(r"(?m)^\.tran\s+\S+\s+\{\s*tedge\s*\+\s*\d+\s*\*\s*tck\s*\}[ \t]*$",
+                            f".tran {CUT_STEP} {{tedge + {cycles}*tck}}", body, "'.tran STEP {tedge + N*tck}'")
     saved = re.search(r"(?m)^\.save\b.*(?:\n\+.*)*", body)
     if not saved or len(re.findall(r"(?m)^\.save\b", body)) != 1:
         raise BenchError("column bench: no single .save card")

@@ -126,7 +126,7 @@ def test_column_bench_cut_to_three_cycles():
     deck = cut(model_bench.COLUMN_BENCH.read_text())
     lines = deck.split("\n")
     assert lines[1] == '.include "/run/header.spice"' and lines[2] == '.include "/run/cells.spice"'
-    assert ".tran 0.5n {tedge + 3*tck}" in deck and "67*tck" not in deck
+    assert ".tran 0.5n {tedge + 3*tck}" in deck and "60*tck" not in deck
     assert f".include {model_bench.ROOT / 'benches' / 'sense_load.inc'}" in deck
     assert "v(xcol.hi_n)" in deck and "v(xcol.lo_n)" in deck
     assert "\n.ic v(q)=0 v(qb)={vdd}\n" in deck
@@ -138,7 +138,7 @@ def test_column_bench_cut_to_three_cycles():
 def test_column_bench_without_patterns_fails():
     text = model_bench.COLUMN_BENCH.read_text()
     with pytest.raises(BenchError, match="tran"):
-        cut(text.replace("{tedge + 67*tck}", "140n"))
+        cut(text.replace("{tedge + 60*tck}", "140n"))
     with pytest.raises(BenchError, match="quit"):
         cut(text.replace("\nquit\n", "\n"))
     with pytest.raises(BenchError, match="save"):

@@ -28,3 +28,10 @@ Two further changes brought the run back inside the budget. Each was measured at
 - The retention bench read all 16 words after the second wake, although its rows need only the first read. It now reads words 4 and 5 (a 0 and a 1 in every column) and checks the two stored nodes of all 256 cells at the end of the run, which shows the retention of every word without a read cycle for each. The run is 27 cycles instead of 41 and took about 340 CPU-s at ss instead of 514, with the same wake-up (60.9 against 60.7 ns) and sleep current (0.32 against 0.33 uA).
 
 With both changes, the tripled VCAS decoupling and the SAE delay's four-copy mirror, the clean-clone CI run of commit cbb55fe took 24.5 minutes on 8 cores and about 157 CPU minutes, inside the budget. Its three retention runs still run alone at the end, after the 55 column runs, because the rows are taken in the locked order.
+
+The clean-clone CI run of commit 6b409d5 took 36.0 minutes and 237 CPU minutes (user and system time of the whole of `.ci/run`), over the budget again, with column runs of 101 to 164 CPU-s and macro runs of about 1,000 CPU-s. The same column deck at tt took 77 CPU-s alone at the start of that hour and 125 to 140 CPU-s alone or beside others later in it, so the machine's speed moved by a factor of about 1.7 within the hour. Eight copies of that deck run at once took 112 to 121 CPU-s each against 125 CPU-s for one alone a few minutes later, so eight jobs do not slow each run by themselves. Two cuts were then made to the column bench, which runs 60 times.
+
+- The first write pass wrote all 16 words, although the array starts with word 0 set and the others clear, so the seven even words 2 to 14 were written with the value that they already held. The pass now writes only word 0 and the odd words, in nine edges, and the bench has 59 edges instead of 66. Every cell still flips in each write that changes it, and the two leakage-pattern reads at edges 1 and 2 are the same. The run at tt read all 34 words correctly after 25 writes, with the same figures as before (RBL difference 1798.6 mV, held margin 226.67 mV) and 6,174 time points instead of 6,870.
+- The column deck's largest step is 2 ns instead of 0.5 ns. On the old deck at tt, two copies of each run side by side took 114 and 127 CPU-s against 137 and 140, with 5,779 time points against 6,870. On the new deck the convergence target (column, tt) gave a held margin of 227.8 against 232.5 mV (-2.0 %) and a kick of 41.1 against 55.6 mV, where the 0.5 ns step gives 226.7 mV and 40.5 mV, so the larger step moves both figures slightly towards the reference. At ss the two steps gave held margins of 233.07 and 232.97 mV. The model bench cuts the column deck to three cycles and keeps the 0.5 ns step there.
+
+The same step was tried on two other decks and not applied. On the macro deck at tt it cut the time points from 7,155 to 6,062 but the CPU only from 885 to 830 s, and it moved the access time by -63 ps (4.229 against 4.292 ns), where the convergence target had already found the access time 32 ps early. On the retention deck at ss it was slower than the 0.5 ns step, which finished in 529 CPU-s while the 2 ns run had passed 540 CPU-s and was stopped.
