@@ -7,16 +7,16 @@
 * and the checkerboard held. SLEEP falls after edge 2, writes at edges 3 and 4
 * (READY low) must be ignored, and edges 5 and 6 read words 0 and 1. SLEEP
 * rises before edge 7, whose write must be ignored, and the macro sleeps from
-* edge 8 to edge 22 with writes presented throughout. After the second release
-* the writes at edges 23 and 24 must be ignored, and edges 25 and 26 read words
-* 4 and 5, so every column returns a 0 and a 1. Every presented write carries
-* the inverse of the stored word. The stored nodes of all 256 cells are read at
-* the end of the run, which shows the retention of every word without a read
-* cycle for each.
+* edge 8 to edge 14 with writes presented throughout. After the second release
+* the writes at edges 15 and 16 must be ignored, and edges 17 and 18 read words
+* 12 and 13, so every column returns a 0 and a 1. Every presented write
+* carries the inverse of the stored word. The stored nodes of all 256 cells
+* are read at the end of the run, which shows the retention of every word
+* without a read cycle for each.
 * VDDP takes tens of microseconds to decay at ff, but the header passes only a
-* few nA at any VDDP, so the sleep current is taken over the last 0.2 us
-* (ten clock periods) before the second release without waiting for VDDP to
-* settle.
+* few nA at any VDDP, so the sleep current is taken over the last 0.1 us
+* (five clock periods) before the second release without waiting for VDDP to
+* settle. The header's turn-off transient ends within the first sleep period.
 .param tck = 20n
 .param tedge = 10n
 .param tin = {tedge + 5n}
@@ -33,11 +33,11 @@ vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 0 3n 0 3.1n {vdd})
 vslp   sleep_s 0 pwl(0 {vdd} {tin + 2*tck} {vdd} {tin + 2*tck + 0.1n} 0
 +                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
-+                    {tin + 22*tck} {vdd} {tin + 22*tck + 0.1n} 0)
++                    {tin + 14*tck} {vdd} {tin + 14*tck + 0.1n} 0)
 ven    en_s    0 {vdd}
 vwe    we_s    0 pwl(0 {vdd} {tin + 4*tck} {vdd} {tin + 4*tck + 0.1n} 0
 +                    {tin + 6*tck} 0 {tin + 6*tck + 0.1n} {vdd}
-+                    {tin + 24*tck} {vdd} {tin + 24*tck + 0.1n} 0)
++                    {tin + 16*tck} {vdd} {tin + 16*tck + 0.1n} 0)
 va0    a0_s    0 pulse(0 {vdd} {tin + 5*tck} 0.1n 0.1n {tck - 0.1n} {2*tck})
 va1    a1_s    0 pulse(0 {vdd} {tin + 6*tck} 0.1n 0.1n {2*tck - 0.1n} {4*tck})
 va2    a2_s    0 pulse(0 {vdd} {tin + 8*tck} 0.1n 0.1n {4*tck - 0.1n} {8*tck})
@@ -83,7 +83,7 @@ xbd15  odd_s  0 0 bench bench d15 merged_buf_2
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd)
 + i(vvdda) i(vibias) i(vvref) v(xdut.sae) v(xdut.vcas) v(xdut.bias_en) v(xdut.vddp)
 
-.tran 0.5n {tedge + 27*tck}
+.tran 0.5n {tedge + 19*tck}
 
 * The control block runs the analysis itself and then quits, so batch mode
 * does not run it a second time.

@@ -149,8 +149,8 @@ first transistor build. They are listed in the following table.
        sleep current taken only after VDDP settles costs hours of CPU.
      - medium
      - The header passes only a few nA at any VDDP, so sleep_ua is averaged
-       over the last 0.2 us of a 14-cycle sleep and VDDP is printed at
-       release instead.
+       over the last 0.1 us of a 7-cycle sleep, after the header's turn-off
+       transient, and VDDP is printed at release instead.
      - retention bench, sleep_ua and vddp_release_v
    * - 16
      - A boost that ends at the falling edge after WAKING is entered charges
@@ -267,7 +267,7 @@ by the second review of the guard.
        CPU minutes, against 200 for the whole of CI, and eight macro-size
        runs would need 27 GB.
      - high
-     - The retention sleep is 14 cycles with a 0.2 us current window, the
+     - The retention sleep is 7 cycles with a 0.1 us current window, the
        column and macro decks use device bypass and change their inputs with
        the falling clock edge, every deck saves only what its scripts read,
        and sign-off runs eight jobs at once, of which at most five are

@@ -35,3 +35,7 @@ The clean-clone CI run of commit 6b409d5 took 36.0 minutes and 237 CPU minutes (
 - The column deck's largest step is 2 ns instead of 0.5 ns. On the old deck at tt, two copies of each run side by side took 114 and 127 CPU-s against 137 and 140, with 5,779 time points against 6,870. On the new deck the convergence target (column, tt) gave a held margin of 227.8 against 232.5 mV (-2.0 %) and a kick of 41.1 against 55.6 mV, where the 0.5 ns step gives 226.7 mV and 40.5 mV, so the larger step moves both figures slightly towards the reference. At ss the two steps gave held margins of 233.07 and 232.97 mV. The model bench cuts the column deck to three cycles and keeps the 0.5 ns step there.
 
 The same step was tried on two other decks and not applied. On the macro deck at tt it cut the time points from 7,155 to 6,062 but the CPU only from 885 to 830 s, and it moved the access time by -63 ps (4.229 against 4.292 ns), where the convergence target had already found the access time 32 ps early. On the retention deck at ss it was slower than the 0.5 ns step, which finished in 529 CPU-s while the 2 ns run had passed 540 CPU-s and was stopped.
+
+The clean-clone CI run of commit 208aed3, with both column cuts, took 33.9 minutes and 203 CPU minutes. Its column runs took about 90 to 115 CPU-s and were all done before the macro runs ended, so the end of the run was set by the five macro runs (800 to 885 CPU-s each), the column runs still queued behind them, the three retention runs and the planted faults, one after the other. Sign-off takes the runs in the locked order of the rows, so the retention runs cannot start earlier, and the retention bench was cut next.
+
+- The second sleep lasted 14 cycles, of which the current window used the last ten. At ff the current averaged 24.5 uA over the first sleep period, while the header turned off, and 0.80 to 0.94 uA in each later period, falling slowly with VDDP. Over the last 0.2, 0.1 and 0.06 us the run of commit 6b409d5 gave 0.862, 0.858 and 0.876 uA. The sleep now lasts from edge 8 to edge 14, and the window is the last 0.1 us (five periods) before the second release, which starts 5 ns after the turn-off period ends. The reads after the second wake move to words 12 and 13. The bench has 19 edges instead of 27 and 1,614 time points at ss instead of 2,208. At ff the sleep current is 0.92 uA against 0.86 uA before, higher because VDDP has fallen less, and wake-up at ss is 60.28 ns against 60.2 ns, with every word read and every cell held at ff, ss at 0 C and ss at 85 C.

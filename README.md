@@ -122,15 +122,17 @@ On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock 
 
 ### 2.5 Convergence
 
-`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. Its column part was run on the circuits of commit cbb55fe (those of section 2.1) with `python3 scripts/convergence.py --folder build/conv_col2 column`, on the extracted column. The macro's reference run, which needs about two hours on one core, has not been made on the drawn column. The column figures are listed below.
+`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass. Its column part was run on the column deck of commit 208aed3 (59 edges, 2 ns largest step) with `python3 scripts/convergence.py --folder build/convergence_column column`, on the extracted column, in 548 CPU-s. The macro's reference run, which needs about two hours on one core, has not been made on the drawn column. The column figures are listed below.
 
 | Figure (column, tt) | Sign-off | Reference | Difference | Agrees |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | yes |
-| RBL difference, mV | 1782.0 | 1801.2 | -1.07 % | yes |
-| Held margin, mV | 226.4 | 232.6 | -2.69 % | no |
-| Discharging margin, mV | 1496.1 | 1515.0 | -1.25 % | yes |
-| Differential kick, mV | 43.7 | 56.2 | -22.3 % | no |
+| RBL difference, mV | 1799.8 | 1805.7 | -0.33 % | yes |
+| Held margin, mV | 227.8 | 232.5 | -2.04 % | no |
+| Discharging margin, mV | 1506.2 | 1519.4 | -0.87 % | yes |
+| Differential kick, mV | 41.1 | 55.6 | -26.1 % | no |
+
+With the earlier 0.5 ns largest step the same deck gives a held margin of 226.7 mV and a kick of 40.5 mV, slightly further from the reference, so the 2 ns step does not widen the disagreement.
 
 On commit 466dc33, before the column was drawn, the macro deck was run once at tt with reltol=1e-4, the default step and no bypass (ngspice directly under sign-off's start-up file, 1,553 CPU-s). Its figures are listed below.
 
