@@ -39,3 +39,5 @@ The same step was tried on two other decks and not applied. On the macro deck at
 The clean-clone CI run of commit 208aed3, with both column cuts, took 33.9 minutes and 203 CPU minutes. Its column runs took about 90 to 115 CPU-s and were all done before the macro runs ended, so the end of the run was set by the five macro runs (800 to 885 CPU-s each), the column runs still queued behind them, the three retention runs and the planted faults, one after the other. Sign-off takes the runs in the locked order of the rows, so the retention runs cannot start earlier, and the retention bench was cut next.
 
 - The second sleep lasted 14 cycles, of which the current window used the last ten. At ff the current averaged 24.5 uA over the first sleep period, while the header turned off, and 0.80 to 0.94 uA in each later period, falling slowly with VDDP. Over the last 0.2, 0.1 and 0.06 us the run of commit 6b409d5 gave 0.862, 0.858 and 0.876 uA. The sleep now lasts from edge 8 to edge 14, and the window is the last 0.1 us (five periods) before the second release, which starts 5 ns after the turn-off period ends. The reads after the second wake move to words 12 and 13. The bench has 19 edges instead of 27 and 1,614 time points at ss instead of 2,208. At ff the sleep current is 0.92 uA against 0.86 uA before, higher because VDDP has fallen less, and wake-up at ss is 60.28 ns against 60.2 ns, with every word read and every cell held at ff, ss at 0 C and ss at 85 C.
+
+The clean-clone CI run of commit 3b48f03 took 42.4 minutes and 252 CPU minutes, more than the run before it, although its benches have fewer time points: the retention runs took 451 to 754 CPU-s for 19 edges, where the first run of the day had taken 294 to 359 CPU-s for 27. The column deck of commit 6b409d5 at tt, run alone on the idle machine right after it, took 170 CPU-s against 77 CPU-s at the start of the day. The budget therefore cannot be shown or refuted on this machine at present, and it stays on the pending list with these figures. The second wake of the shorter sleep also put the VCAS settling at ss and 85 C at 20.009 ns, 9 ps over the plan's 20 ns (19.8 ns before), which stands on the pending list as a plan budget.

@@ -22,7 +22,7 @@ The blocks and their supplies are shown below.
 
 ## 2. Results
 
-The figures of sections 2.1 to 2.3 and 2.6 come from one clean-clone run of `.ci/run` (fresh clone, empty HOME) on commit 6eae020, which ran pytest (234 passed) and then `signoff run` on signoff/wakesram.toml and signoff/column.toml. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The macro, column and retention benches simulate the drawn column from its extraction (capacitance only) and every other block from its schematic, so their figures come from the extracted column. The kit's multi-finger logic cells are simulated with each group of parallel fingers as one finger with the multiplier m (spice/merged_*.spice, written by scripts/merge_fingers.py), which is the same circuit at every corner. The sense_offset bench and the block testbenches simulate schematics only. The model bench simulates the extracted column in its column transient and capacitance runs and schematics in its other block runs, and its figures come from the bitline model.
+The figures of sections 2.1 to 2.3 and 2.6 come from one clean-clone run of `.ci/run` (fresh clone, empty HOME) on commit 3b48f03, which ran pytest (234 passed) and then `signoff run` on signoff/wakesram.toml and signoff/column.toml. ngspice ran at its default tolerances, with KLU for the whole run and device bypass in the column and macro decks. The macro, column and retention benches simulate the drawn column from its extraction (capacitance only) and every other block from its schematic, so their figures come from the extracted column. The kit's multi-finger logic cells are simulated with each group of parallel fingers as one finger with the multiplier m (spice/merged_*.spice, written by scripts/merge_fingers.py), which is the same circuit at every corner. The sense_offset bench and the block testbenches simulate schematics only. The model bench simulates the extracted column in its column transient and capacitance runs and schematics in its other block runs, and its figures come from the bitline model.
 
 ### 2.1 Sign-off rows
 
@@ -36,9 +36,9 @@ The rows of the specification are listed in the following table. The last line f
 | access_time | <= 6 ns | 5.11 ns | ss | met |
 | bitline_difference | >= 120 mV | 1253 mV | fs | met |
 | sense_offset_sigma, 30 samples | <= 8 mV | 3.53 mV | tt | met |
-| wake_up | <= 80 ns | 60.2 ns | ss, 0 C | met |
-| sleep_current | <= 6 uA | 0.87 uA | ff | met |
-| sleep_current_stretch (stretch) | <= 2 uA | 0.87 uA | ff | met |
+| wake_up | <= 80 ns | 60.3 ns | ss, 0 C | met |
+| sleep_current | <= 6 uA | 0.92 uA | ff | met |
+| sleep_current_stretch (stretch) | <= 2 uA | 0.92 uA | ff | met |
 | read_energy | <= 12 pJ | 10.47 pJ | tt | met |
 | model_swing | <= 10 % | 3.08 % | ff | met, from the model against the extracted column |
 | model_error_rate (stretch) | < 1e-9 | 6.8e-25 | ss | met, from the model |
@@ -59,31 +59,31 @@ The figures of the sign-off benches in the same run are listed below. Errors are
 | WLEN margin after predecode, ns (macro) | 0.405 | 0.670 | 0.306 | 0.529 | 0.535 |
 | Bit errors, nominal (column) | 0 | 0 | 0 | 0 | 0 |
 | RBL difference at SAE, mV (column) | 1799 | 1336 | 1931 | 1618 | 1253 |
-| Held margin, mV (column) | 227 | 233 | 204 | 232 | 234 |
-| Discharging margin, mV (column) | 1506 | 1056 | 1666 | 1327 | 969 |
-| Differential kick, mV (column) | 40 | 41 | 22 | 41 | 38 |
+| Held margin, mV (column) | 228 | 233 | 202 | 232 | 234 |
+| Discharging margin, mV (column) | 1506 | 1057 | 1668 | 1327 | 970 |
+| Differential kick, mV (column) | 41 | 41 | 20 | 42 | 39 |
 | CLK to SAE, ns (column) | 2.74 | 3.03 | 2.82 | 2.85 | 2.69 |
 | Wordline to SAE, ns (column) | 1.54 | 1.21 | 1.90 | 1.38 | 1.19 |
 | Bit errors, 10 samples (column) | 0 | 0 | 0 | 0 | 0 |
-| Least RBL difference, mV (column samples) | 1770 | 1106 | 1931 | 1606 | 1001 |
-| Least held margin, mV (column samples) | 216 | 230 | 203 | 228 | 231 |
-| Least discharging margin, mV (column samples) | 1478 | 829 | 1657 | 1321 | 721 |
-| Largest differential kick, mV (column samples) | 46 | 50 | 36 | 45 | 46 |
+| Least RBL difference, mV (column samples) | 1773 | 1106 | 1930 | 1606 | 1001 |
+| Least held margin, mV (column samples) | 218 | 230 | 203 | 228 | 231 |
+| Least discharging margin, mV (column samples) | 1478 | 829 | 1657 | 1321 | 722 |
+| Largest differential kick, mV (column samples) | 46 | 51 | 36 | 45 | 46 |
 
-The retention bench runs where its rows ask, and its figures are listed in the next table. It reads words 4 and 5 after the second wake, so every column returns a 0 and a 1, and checks both stored nodes of all 256 cells at the end of the run (lost cells). Sleep current is averaged over the last 0.2 us before the second release. VCAS settling is the time from BIAS_EN to VCAS staying within 10 mV of its value just before the next SAE.
+The retention bench runs where its rows ask, and its figures are listed in the next table. It reads words 12 and 13 after the second wake, so every column returns a 0 and a 1, and checks both stored nodes of all 256 cells at the end of the run (lost cells). Sleep current is averaged over the last 0.1 us (five periods) of a seven-period sleep, before the second release. VCAS settling is the time from BIAS_EN to VCAS staying within 10 mV of its value just before the next SAE.
 
 | Figure (retention) | ss, 0 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|
 | Bit errors | 0 | 0 | 0 |
 | Lost cells | 0 | 0 | 0 |
-| Wake-up, ns | 60.2 | 60.1 | 59.1 |
-| Sleep current, uA | 0.33 | 0.35 | 0.86 |
-| VCAS settling after BIAS_EN, ns | 9.8 | 19.8 | 36.3 |
+| Wake-up, ns | 60.3 | 60.2 | 59.1 |
+| Sleep current, uA | 0.33 | 0.35 | 0.92 |
+| VCAS settling after BIAS_EN, ns | 9.8 | 20.0 | 36.3 |
 | VDDP at the first release, mV | -0.1 | -0.1 | 0.0 |
 
 The sense_offset bench gave a sigma of 3.53 mV and a mean of -0.10 mV from 30 samples at tt (4.85 mV and 0.22 mV on the earlier draws of commit cbb55fe). Outside sign-off, on the circuits before the bias block's decoupling was tripled, 30 samples each gave 4.61 mV at ss and 5.13 mV at ff (schematic, `signoff sim ... sense_offset --samples 30`). The output latch's state moves the nominal offset by less than 0.1 mV at tt, ss and ff.
 
-The plan's budgets hold for the offset sigma (6 mV), the WLEN margin (0.2 ns), the held and the discharging margin in every sample (150 mV), the VCAS settling at ss (20 ns) and the guard (section 2.4). The SAE delay now runs from a diode of its own, which cut its spread between samples at ss from 0.46 to 0.09 ns and raised the least discharging margin of the ten samples at ss from 273 to 829 mV (section 2.9). The VCAS error after wake at ss is back within its 10 mV (section 2.7). The budgets are missed for the access time (4.8 ns, 5.11 ns at ss), the read energy (8 pJ at tt, 10.47 pJ) and the VCAS kick (30 mV, section 2.7). The rest of the access time is set by the amplifier's decision and the output latch's inverters (design note on the access time). The delay no longer shortens at ff, so the access time there rose from 3.65 to 4.14 ns. At ff the read energy is 13.99 pJ, over the 12 pJ that the specification sets at tt only. These misses are entered in the design review table and on the pending list.
+The plan's budgets hold for the offset sigma (6 mV), the WLEN margin (0.2 ns), the held and the discharging margin in every sample (150 mV) and the guard (section 2.4). The VCAS settling at ss sits at its 20 ns budget: 9.8 ns at 0 C, and 20.009 ns at 85 C after the second wake, 9 ps over, where the check's resolution is the 0.5 ns time step (19.8 ns with the earlier 14-period sleep). The SAE delay now runs from a diode of its own, which cut its spread between samples at ss from 0.46 to 0.09 ns and raised the least discharging margin of the ten samples at ss from 273 to 829 mV (section 2.9). The VCAS error after wake at ss is back within its 10 mV (section 2.7). The budgets are missed for the access time (4.8 ns, 5.11 ns at ss), the read energy (8 pJ at tt, 10.47 pJ) and the VCAS kick (30 mV, section 2.7). The rest of the access time is set by the amplifier's decision and the output latch's inverters (design note on the access time). The delay no longer shortens at ff, so the access time there rose from 3.65 to 4.14 ns. At ff the read energy is 13.99 pJ, over the 12 pJ that the specification sets at tt only. These misses are entered in the design review table and on the pending list.
 
 ### 2.3 Column layout
 
@@ -148,20 +148,27 @@ The held margin and the kick of the column, and the access time and WLEN margin 
 
 ### 2.6 CPU time and memory
 
-Each run is one ngspice process on one thread. The CPU time of each run and its peak memory were sampled every 5 s during the CI run of section 2.1, so each time is short by up to 5 s. The whole of `.ci/run` took 50.6 minutes (3,034 s) on 8 cores and about 303 CPU minutes summed over its simulations, against the budget of 30 minutes and 200 CPU minutes, so the budget is missed and stands on the pending list. The spec check of signoff/wakesram.toml took 2,694 s and its two planted faults 299 s. A second clean-clone run on commit 8756e4c, whose changes after 6eae020 are documents and the pending list, gave the same figures and verdicts and took 46.0 minutes (2,761 s). The runs of the first are listed below.
+Each run is one ngspice process on one thread. The CPU time of each run was sampled every 5 s during the CI run of section 2.1, so each time is short by up to 5 s, and the peak memory of one run was sampled in the CI run of commit 6eae020. The whole of `.ci/run` took 42.4 minutes (2,546 s) on 8 cores and 252 CPU minutes (user and system time of all its processes), against the budget of 30 minutes and 200 CPU minutes, so the budget is missed on this machine and stands on the pending list. The spec check of signoff/wakesram.toml took 2,288 s and its two planted faults 223 s. The runs are listed below.
 
 | Bench | Runs | CPU of one run, s | CPU in all, s | Peak memory of one run |
 |---|---|---|---|---|
-| macro | 5 | 1,149 to 1,247 | 5,977 | 3.46 GB |
-| column (nominal and samples) | 55 | 140 to 221, mean 166 | 9,126 | 0.72 GB |
-| column, planted read-enable fault | 5 | 137 to 157 | 757 | 0.72 GB |
-| retention | 3 | 528 to 739 | 1,977 | 3.46 GB |
-| model (block runs and model) | 5 | 25 to 37 | about 160 | 0.76 GB |
-| model, planted read-buffer fault | 5 | 25 to 37 | about 160 | 0.76 GB |
-| sense_offset | 30 | 1 to 7 | 122 | 0.18 GB |
+| macro | 5 | 924 to 1,039 | 4,905 | 3.46 GB |
+| column (nominal and samples) | 55 | 100 to 152, mean 127 | 6,955 | 0.72 GB |
+| column, planted read-enable fault | 5 | 100 to 109 | 529 | 0.72 GB |
+| retention | 3 | 451 to 754 | 1,941 | 3.46 GB |
+| model (block runs and model), with its planted fault | 10 | 25 to 37 in the run of 6eae020, not summed here | | 0.76 GB |
+| sense_offset | 30 | 1 to 7 | about 90 | 0.18 GB |
 | column_alone (column.toml, with its fault) | 10 | about 2 | 11 | 0.20 GB |
 
-The same benches took about 1.7 times the CPU of the earlier CI run on commit cbb55fe (24.5 minutes and 157 CPU minutes, with column runs of 55 to 119 s, macro runs of 740 to 802 s and retention runs of 267 to 308 s), and the change is not in the circuits. The column bench decks of commit 20ad366 (before this work) and of commit 6eae020, written by `signoff sim` and run side by side at tt by hand with ngspice on this machine after the CI run, each took 129 to 131 s with 6,827 and 6,870 accepted time points, and the retention bench at ss of both commits under `signoff sim` had used 533 CPU-s each and not finished when they were stopped, against 308 CPU-s for the whole run before. This machine now runs the sign-off about 1.7 times slower than the one that measured 24.5 minutes, with a steal time of about 3 % seen during the runs. The model bench adds about 5 CPU minutes with its fault. At this speed the CI run would need about 150 minutes on a 2-core machine, over the 120 minutes that CI allows, so cutting the column and macro benches' cycles is the first item on the pending list.
+The benches' work was cut in commits 208aed3 and 3b48f03 (design note on the sign-off CPU budget). The column bench has 59 edges instead of 66 and a 2 ns largest step, and the retention bench 19 edges instead of 27, which took the time points of a column run at tt from 6,870 to 5,230 and of a retention run at ss from 2,208 to 1,614. The machine's speed moved more than that during the day. The column deck of commit 6b409d5 at tt, run alone by hand with ngspice under sign-off's start-up file, took 77 CPU-s at 15:59, 125 to 140 CPU-s at 16:45 and 170 CPU-s at 19:14 (after this CI run), with the same 6,870 time points. Three clean-clone CI runs on the same day gave these totals:
+
+| Commit | Column edges, retention edges | Wall time, min | CPU, min |
+|---|---|---|---|
+| 6b409d5 | 66, 27 | 36.0 | 237 |
+| 208aed3 | 59, 27 | 33.9 | 203 |
+| 3b48f03 | 59, 19 | 42.4 | 252 |
+
+At the machine's speed of 15:59, about 0.45 times the CPU of each run at 19:14, the last CI run would have taken about 114 CPU minutes, but that is an estimate from one deck and was not measured. The end of the run is set by the five macro runs, the column runs queued behind them, the three retention runs and the planted faults, one after the other, because sign-off takes the runs in the locked order of the rows. On a 2-core machine at this speed the run would need about 126 minutes, over the 120 minutes that CI allows.
 
 ### 2.7 Block testbenches
 
