@@ -32,7 +32,7 @@ vibias ib_src ibias 0
 * Edges 12 to 59 read the checkerboard, write its inverse and read it, with
 * the address counting from word 0.
 * Each address bit is the sum of the first eleven edges' pattern and a
-* counter that starts at edge 13.
+* counter that reads word 0 at edge 12.
 vclk   clk_s   0 pulse(0 {vdd} {tedge} 0.1n 0.1n {tck/2 - 0.1n} {tck})
 vrst   rst_s   0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 vrdy   rdy_s   0 {vdd}

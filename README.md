@@ -34,7 +34,7 @@ The rows of the specification are listed in the following table. The last line f
 | function, bit errors | 0 | 0 | every corner | met |
 | function_mismatch, bit errors of one column, 10 samples a corner | 0 | 0 | all 50 samples | met |
 | access_time | <= 6 ns | 5.11 ns | ss | met |
-| bitline_difference | >= 120 mV | 1253 mV | fs | met |
+| bitline_difference | >= 120 mV | 1254 mV | fs | met |
 | sense_offset_sigma, 30 samples | <= 8 mV | 3.53 mV | tt | met |
 | wake_up | <= 80 ns | 60.3 ns | ss, 0 C | met |
 | sleep_current | <= 6 uA | 0.92 uA | ff | met |
@@ -58,11 +58,11 @@ The figures of the sign-off benches in the same run are listed below. Errors are
 | SAE delay from CLK, ns (macro) | 2.91 | 3.26 | 2.94 | 3.06 | 2.85 |
 | WLEN margin after predecode, ns (macro) | 0.405 | 0.670 | 0.306 | 0.529 | 0.535 |
 | Bit errors, nominal (column) | 0 | 0 | 0 | 0 | 0 |
-| RBL difference at SAE, mV (column) | 1799 | 1336 | 1931 | 1618 | 1253 |
+| RBL difference at SAE, mV (column) | 1800 | 1337 | 1931 | 1618 | 1254 |
 | Held margin, mV (column) | 228 | 233 | 202 | 232 | 234 |
 | Discharging margin, mV (column) | 1506 | 1057 | 1668 | 1327 | 970 |
 | Differential kick, mV (column) | 41 | 41 | 20 | 42 | 39 |
-| CLK to SAE, ns (column) | 2.74 | 3.03 | 2.82 | 2.85 | 2.69 |
+| CLK to SAE, ns (column) | 2.74 | 3.03 | 2.83 | 2.85 | 2.69 |
 | Wordline to SAE, ns (column) | 1.54 | 1.21 | 1.90 | 1.38 | 1.19 |
 | Bit errors, 10 samples (column) | 0 | 0 | 0 | 0 | 0 |
 | Least RBL difference, mV (column samples) | 1773 | 1106 | 1930 | 1606 | 1001 |
