@@ -26,10 +26,12 @@ build/spice/wake_seq.spice: rtl/wake_seq.sv rtl/wake_seq.ys scripts/build_wake_s
 build/netlists/spice/wakesram.spice: scripts/write_netlists.py spice/sense_amp.spice
 	$(PYTHON) scripts/write_netlists.py --root build/netlists
 
-build/netlists/spice/merged_inv_4.spice: scripts/merge_fingers.py
+# The merged cells are read from the kit's layouts as sign-off extracts them.
+build/netlists/spice/merged_inv_4.spice: scripts/merge_fingers.py signoff/kit_cells.toml
+	$(SIGNOFF) extract signoff/wakesram.toml $$($(PYTHON) scripts/merge_fingers.py --kit-names)
 	$(PYTHON) scripts/merge_fingers.py --root build/netlists
 
-netlists:
+netlists: build/netlists/spice/merged_inv_4.spice
 	$(PYTHON) scripts/write_netlists.py
 	$(PYTHON) scripts/merge_fingers.py
 

@@ -92,6 +92,10 @@ xbbe   high_s 0 0 bench bench bias_en merged_buf_2
 * ==============================================================================
 * Control, decoder, delay and bias
 * ==============================================================================
+.include spice/control_timing.spice
+.include spice/row_decoder.spice
+.include spice/sae_delay.spice
+
 * the timing part of the control and the one data register this column uses
 xctl ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
 + ready sleep peri_rst low vddp vdd 0 control_timing

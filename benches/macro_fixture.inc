@@ -23,6 +23,14 @@ vibias ib_src ibias 0
 * ==============================================================================
 .include spice/wakesram.spice
 
+* Blocks that hold kit cells, included here so that their kit cells are
+* simulated as drawn
+.include spice/control.spice
+.include spice/control_timing.spice
+.include spice/row_decoder.spice
+.include spice/sae_delay.spice
+.include build/spice/wake_seq.spice
+
 xdut clk reset_n sleep ready en we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15

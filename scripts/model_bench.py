@@ -503,6 +503,7 @@ def amplifier_noise(settings, level, window, netlist_text):
                                             "bias": bias_instance(netlist_text), "level": f"{level:.6f}",
                                             "hold": f"{HOLD_OHMS:g}", "per_decade": NOISE_PER_DECADE,
                                             "low": f"{NOISE_LOW:g}", "high": f"{high:g}"}, "amp_noise")
+    deck = resolve_includes(deck, DECKS)
     text = simulate(settings["dir"], "amp_noise", deck)
     balance, drop = tagged_rows(text, "amp_state", 2, 1)[0]
     if abs(balance) > 1e-3:

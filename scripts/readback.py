@@ -280,16 +280,19 @@ def wlen_margin_ns(signals, vdd, performed, period):
 # Energy and sleep current
 # ------------------------------------------------------------------------------
 
-SUPPLIES = (("vdd", "i_vvdd"), ("vdda", "i_vvdda"), ("ibias", "i_vibias"), ("vref", "i_vvref"))
+# Pin, current vector and the sign that makes it the current into the macro.
+# A supply source reads negative while it delivers, and vibias is an ammeter
+# in series from the bench mirror to the pin, which reads that current positive.
+SUPPLIES = (("vdd", "i_vvdd", -1), ("vdda", "i_vvdda", -1), ("ibias", "i_vibias", +1), ("vref", "i_vvref", -1))
 
 
 def supply_power(signals, names=("vdd", "vdda", "ibias", "vref")):
-    """Power drawn by the macro from the named supplies (sources report current into +)."""
+    """Power drawn by the macro from the named supplies."""
     total = np.zeros_like(signals["time"])
-    for node, current in SUPPLIES:
+    for node, current, sign in SUPPLIES:
         if node in names:
             voltage, flow = need(signals, node, current)
-            total = total - voltage * flow
+            total = total + sign * voltage * flow
     return total
 
 
@@ -315,8 +318,8 @@ def supply_current(signals, start, stop):
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ReadbackError("sleep window lies outside the run")
     total = np.zeros_like(time)
-    for _, current in SUPPLIES:
-        total = total - need(signals, current)[0]
+    for _, current, sign in SUPPLIES:
+        total = total + sign * need(signals, current)[0]
     return energy(time, total, start, stop) / (stop - start)
 
 

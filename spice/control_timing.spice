@@ -2,24 +2,6 @@
 * control_timing.spice    Clock buffer, cycle registers and wordline timing
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Replica line load
-* ------------------------------------------------------------------------------
-* Eight nand3_1 gates with A and B high and C on the line, as one nand3 whose
-* devices carry the multiplier 8. The eight copies switch together, so one
-* device of each kind stands for eight. Finger sizes and the zero diffusion
-* geometry are the kit cell's, and mult gives each group the mismatch of its
-* whole area.
-
-.subckt replica_load high line vss vpwr
-xpa vpwr high out  vpwr sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
-xpb out  high vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
-xpc vpwr line out  vpwr sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
-xna out  high mid  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
-xnb mid  high foot vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
-xnc foot line vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0 as=0 pd=0 ps=0 mult=8 m=8
-.ends
-
 .subckt control_timing ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
 + ready sleep peri_rst iso vddp vdd vss
 
@@ -84,7 +66,8 @@ xfqn  fall_q           vss vss vddp vddp fall_q_n    sky130_fd_sc_hd__inv_1
 xfqd  fall_q vddp      vss vss vddp vddp fall_dummy  merged_nand2_2
 xfnd  fall_q_n vddp    vss vss vddp vddp fall_line_n merged_nand2_2
 xfdr  fall_line_n      vss vss vddp vddp fall_line   merged_inv_4
-xfld  vddp fall_line vss vddp replica_load
+* eight nand3_1 C inputs, as on a predecode line
+xfld  vddp vddp fall_line vss vss vddp vddp fall_load merged_nand3_1_x8
 * predecode line wire, as estimated in the decoder
 cfw   fall_line vss 10f
 
@@ -99,7 +82,7 @@ xrqn  rise_q           vss vss vddp vddp rise_q_n    sky130_fd_sc_hd__inv_1
 xrqd  rise_q vddp      vss vss vddp vddp rise_dummy  merged_nand2_2
 xrnd  rise_q_n vddp    vss vss vddp vddp rise_line_n merged_nand2_2
 xrdr  rise_line_n      vss vss vddp vddp rise_line   merged_inv_4
-xrld  vddp rise_line vss vddp replica_load
+xrld  vddp vddp rise_line vss vss vddp vddp rise_load merged_nand3_1_x8
 crw   rise_line vss 10f
 
 * ------------------------------------------------------------------------------

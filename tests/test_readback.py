@@ -186,10 +186,12 @@ def test_access_time_measures_from_rising_edge():
 # ------------------------------------------------------------------------------
 
 def supplies(signals, vdd_ua, vdda_ua, ibias_ua=0.0, vref_ua=0.0):
+    """Currents into the macro. The supply sources read them negative, and
+    the IBIAS ammeter, in series from the mirror to the pin, positive."""
     ones = np.ones_like(signals["time"])
     signals.update({"vdd": VDD * ones, "vdda": VDD * ones, "ibias": 0.5 * ones, "vref": (VDD - 0.08) * ones,
                     "i_vvdd": -vdd_ua * 1e-6 * ones, "i_vvdda": -vdda_ua * 1e-6 * ones,
-                    "i_vibias": -ibias_ua * 1e-6 * ones, "i_vvref": -vref_ua * 1e-6 * ones})
+                    "i_vibias": ibias_ua * 1e-6 * ones, "i_vvref": -vref_ua * 1e-6 * ones})
     return signals
 
 
@@ -199,6 +201,19 @@ def test_read_energy_of_constant_current():
     signals = supplies(build(WRITE_READ), 1000.0, 0.0, ibias_ua=10.0, vref_ua=50.0)
     reads = readback.scoreboard(signals, VDD)
     assert readback.read_energy_pj(signals, reads) == pytest.approx(36.0 + 0.1 + 1.72, rel=1e-3)
+
+
+@pytest.mark.parametrize("vdd_ua, ibias_ua, expected_pj", [
+    (1000.0, 10.0, 36.0 + 0.1),
+    (1000.0, -10.0, 36.0 - 0.1),
+    (-1000.0, 10.0, -36.0 + 0.1),
+])
+def test_read_energy_sign_of_supply_and_ammeter(vdd_ua, ibias_ua, expected_pj):
+    # VDD's source reads the current that it delivers as negative, and the
+    # IBIAS ammeter reads the current into the pin as positive
+    signals = supplies(build(WRITE_READ), vdd_ua, 0.0, ibias_ua=ibias_ua)
+    reads = readback.scoreboard(signals, VDD)
+    assert readback.read_energy_pj(signals, reads) == pytest.approx(expected_pj, rel=1e-3)
 
 
 def test_sleep_current_sums_every_supply():

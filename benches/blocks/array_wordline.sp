@@ -2,6 +2,8 @@
 * array_wordline.sp    Decoder delay and wordline rise
 * ==============================================================================
 
+.include $ROOT/spice/row_decoder.spice
+
 * ------------------------------------------------------------------------------
 * Wordline load
 * ------------------------------------------------------------------------------

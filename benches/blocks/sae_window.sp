@@ -71,6 +71,10 @@ vrbl   rbl  0 pulse({vdd - 0.05} {vdd - 0.65} {tedge + tck/2} 0.1n 0.1n {tck - 0
 xamp   hi_n lo_n rbl refn sae vcas vddp 0 sense_amp
 xlat   q qb hi_n lo_n vddp 0 dout_latch
 .include benches/sense_load.inc
+.include $ROOT/spice/control_timing.spice
+.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/sae_delay.spice
+.include $ROOT/spice/dout_latch.spice
 xload  hload lload rbl refn sae vcas vddp 0 sense_load
 
 * ==============================================================================

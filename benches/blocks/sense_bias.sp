@@ -1,5 +1,8 @@
 * sense_bias.sp    VCAS settling from 0 V and kick from 16 amplifiers
 
+.include $ROOT/spice/sae_delay.spice
+.include $ROOT/spice/dout_latch.spice
+
 * ==============================================================================
 * Supplies
 * ==============================================================================

@@ -1,5 +1,7 @@
 * sense_decision.sp    Sense amplifier decision time, 60 mV both signs
 
+.include $ROOT/spice/dout_latch.spice
+
 * ==============================================================================
 * Supplies
 * ==============================================================================

@@ -1,5 +1,7 @@
 * sense_delay.sp    Sense enable delay from the buffered clock
 
+.include $ROOT/spice/sae_delay.spice
+
 * ==============================================================================
 * Supplies
 * ==============================================================================

@@ -2,6 +2,11 @@
 
 .include $ROOT/build/spice/wake_seq.spice
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/control.spice
+.include $ROOT/spice/control_timing.spice
+.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/sae_delay.spice
+.include $ROOT/spice/dout_latch.spice
 
 * ------------------------------------------------------------------------------
 * Timing

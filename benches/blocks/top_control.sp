@@ -3,6 +3,8 @@
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/precharge.spice
 .include $ROOT/spice/write_driver.spice
+.include $ROOT/spice/control.spice
+.include $ROOT/spice/control_timing.spice
 
 * ------------------------------------------------------------------------------
 * Supplies

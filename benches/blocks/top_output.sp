@@ -1,5 +1,7 @@
 * top_output.sp    Read latch and output isolation
 
+.include $ROOT/spice/dout_latch.spice
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 * KLU has no noise analysis, so this deck alone goes back to Sparse 1.3.
 .option sparse
 .include "@netlist@"
+.include spice/dout_latch.spice
 
 * ==============================================================================
 * Supplies and bias

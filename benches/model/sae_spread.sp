@@ -46,6 +46,7 @@ xbbe   be_s  0 0 bench bench bias_en merged_buf_2
 xbbo   bo_s  0 0 bench bench boost   merged_buf_2
 
 .include benches/sense_load.inc
+.include spice/sae_delay.spice
 
 * the clock's nand stage of control_timing, one for each copy as in the macro
 xnand1  clk vdd 0 0 vdd vdd clk_n1  merged_nand2_4
