@@ -81,7 +81,7 @@ convergence: all
 
 BLOCK_BENCHES = array:array_read array:array_leak array:array_write array:array_precharge \
                 array:array_wordline sense:sense_decision sense:sense_refcap sense:sense_bias \
-                sense:sense_delay top:top_control top:top_output seq:seq_wake seq:seq_header \
+                sense:sense_delay top:top_control top:top_output top:top_hold seq:seq_wake seq:seq_header \
                 seq:seq_ramp seq:seq_reset ramp:ramp_sizing
 
 # Every testbench runs even when one misses a block budget; the target fails

@@ -97,9 +97,9 @@ xbbe   high_s 0 0 bench bench bias_en merged_buf_2
 .include spice/sae_delay.spice
 
 * the timing part of the control and the one data register this column uses
-xctl ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
+xctl ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d dclk clk en we a0 a1 a2 a3
 + ready sleep peri_rst low vddp vdd 0 control_timing
-xd0  clkb d0 wr_d 0 0 vddp vddp wd0 sky130_fd_sc_hd__edfxtp_1
+xd0  dclk d0 wr_d 0 0 vddp vddp wd0 sky130_fd_sc_hd__edfxtp_1
 xrow rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + ra0 ra1 ra2 ra3 rwlen wwlen low vddp 0 row_decoder

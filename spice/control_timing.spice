@@ -2,7 +2,7 @@
 * control_timing.spice    Clock buffer, cycle registers and wordline timing
 * ==============================================================================
 
-.subckt control_timing ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en we a0 a1 a2 a3
+.subckt control_timing ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d dclk clk en we a0 a1 a2 a3
 + ready sleep peri_rst iso vddp vdd vss
 
 * ------------------------------------------------------------------------------
@@ -14,9 +14,24 @@
 * of clkbuf_8's first inverter, which keeps the clock delay.
 xisn  iso             vss vss vdd  vdd  iso_n  sky130_fd_sc_hd__inv_1
 xclkg clk iso_n       vss vss vdd  vdd  clkg_n merged_nand2_4
-* clkinv_8 for 24 flop clocks, the replica pulse, the sense delay and about
-* 40 fF of wire
+* clkinv_8 for 8 flop clocks, the replica pulse, the precharge gate, the sense
+* delay and about 40 fF of wire
 xclk  clkg_n          vss vss vddp vddp clkb   merged_clkinv_8
+
+* ------------------------------------------------------------------------------
+* Write-data clock
+* ------------------------------------------------------------------------------
+
+* DCLK rises with CLK in write cycles only, so the data registers hold through
+* reads without clocking. The latch is open while CLK is low and holds the
+* write qualify through the high phase. The gate has its own nand on VDD,
+* so ISO holds DCLK low as it does CLKB, and it takes the same two stages as
+* CLKB, because a nor2 second stage put DCLK 0.29 ns behind CLKB at ss and
+* broke the 0.5 ns input hold.
+xwrl  wr_d clkg_n     vss vss vddp vddp wr_l   sky130_fd_sc_hd__dlxtp_1
+xdclg clk iso_n wr_l  vss vss vdd  vdd  dclk_n sky130_fd_sc_hd__nand3_2
+* clkinv_4 for 16 flop clocks and about 20 fF of wire
+xdclk dclk_n          vss vss vddp vddp dclk   sky130_fd_sc_hd__clkinv_4
 
 * ------------------------------------------------------------------------------
 * Access qualify
@@ -66,8 +81,10 @@ xfqn  fall_q           vss vss vddp vddp fall_q_n    sky130_fd_sc_hd__inv_1
 xfqd  fall_q vddp      vss vss vddp vddp fall_dummy  merged_nand2_2
 xfnd  fall_q_n vddp    vss vss vddp vddp fall_line_n merged_nand2_2
 xfdr  fall_line_n      vss vss vddp vddp fall_line   merged_inv_4
-* eight nand3_1 C inputs, as on a predecode line
-xfld  vddp vddp fall_line vss vss vddp vddp fall_load merged_nand3_1_x8
+* Eight nand3_1 C inputs, as on a predecode line. Their enable input A is
+* low, as the decoder's is while the predecode settles, so the outputs stay
+* high and add no Miller charge or switching energy that the real line lacks.
+xfld  vss vddp fall_line vss vss vddp vddp fall_load merged_nand3_1_x8
 * predecode line wire, as estimated in the decoder
 cfw   fall_line vss 10f
 
@@ -82,7 +99,7 @@ xrqn  rise_q           vss vss vddp vddp rise_q_n    sky130_fd_sc_hd__inv_1
 xrqd  rise_q vddp      vss vss vddp vddp rise_dummy  merged_nand2_2
 xrnd  rise_q_n vddp    vss vss vddp vddp rise_line_n merged_nand2_2
 xrdr  rise_line_n      vss vss vddp vddp rise_line   merged_inv_4
-xrld  vddp vddp rise_line vss vss vddp vddp rise_load merged_nand3_1_x8
+xrld  vss vddp rise_line vss vss vddp vddp rise_load merged_nand3_1_x8
 crw   rise_line vss 10f
 
 * ------------------------------------------------------------------------------

@@ -46,7 +46,7 @@ vsleep sleep 0 0
 * ==============================================================================
 * Control, decoder, delay and bias
 * ==============================================================================
-xctl ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d clk en low low low low low
+xctl ra0 ra1 ra2 ra3 rwlen wwlen pre_n clkb rd wr_d dclk clk en low low low low low
 + ready sleep peri_rst low vddp vdd 0 control_timing
 xrow rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
