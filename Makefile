@@ -118,8 +118,9 @@ yield: MACRO_SAMPLES  = 10
 yield: MACRO_JOBS     = 5
 yield: YIELD_SIM      = $(SIGNOFF) sim signoff/wakesram.toml
 
-# signoff sim exits with 1 when a sample misses a row, which is a result here.
-# scripts/yield.py then fails on any run that did not finish or print a figure.
+# signoff sim exits with 1 when a sample or a corner misses a row, which is a
+# result here. scripts/yield.py and scripts/model_check.py then fail on any
+# run that did not finish or print a figure.
 yield: all layout
 	@mkdir -p build/yield
 	$(YIELD_SIM) column --corner ss --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/column_ss > build/yield/column_ss.log 2>&1 || test $$? -eq 1
@@ -129,8 +130,8 @@ yield: all layout
 	$(SIGNOFF) sim benches/blocks/sense.toml sae_window --corner ss --samples $(COLUMN_SAMPLES) -j $(JOBS) --out build/yield/sae_window_ss > build/yield/sae_window_ss.log 2>&1 || test $$? -eq 1
 	$(PYTHON) scripts/yield.py build/yield column_ss=$(COLUMN_SAMPLES) column_fs=$(COLUMN_SAMPLES) \
 	    column_ss_85=$(COLUMN_SAMPLES) macro_ss=$(MACRO_SAMPLES) sae_window_ss=$(COLUMN_SAMPLES)
-	$(YIELD_SIM) model --corner ss,fs -j 2 --out build/yield/model > build/yield/model.log 2>&1
-	$(YIELD_SIM) model --corner ss --at temp=85 --out build/yield/model_85 > build/yield/model_85.log 2>&1
+	$(YIELD_SIM) model --corner ss,fs -j 2 --out build/yield/model > build/yield/model.log 2>&1 || test $$? -eq 1
+	$(YIELD_SIM) model --corner ss --at temp=85 --out build/yield/model_85 > build/yield/model_85.log 2>&1 || test $$? -eq 1
 	$(PYTHON) scripts/model_check.py build/yield/yield.csv --seed 23 \
 	    column_ss=build/yield/model/spec/model/ss/block_table.json \
 	    column_fs=build/yield/model/spec/model/fs/block_table.json \
