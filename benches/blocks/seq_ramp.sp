@@ -241,7 +241,7 @@ cwl15 wwl15 vss 22f
 
 .tran 0.1n 116n
 .save v(vdd) v(clk) v(clkb) v(vddp) v(iso) v(hdr_n) v(ready) v(rwlen) v(wwlen) v(rd)
-+ v(xctl.xtiming.wr) v(xctl.xtiming.wlen) v(xrow.xrwl0.wl_n) v(xrow.xwwl0.wl_n)
++ v(xctl.xtiming.wr) v(xctl.xtiming.wlen) v(xrow.xrwl0.wl_n) v(xrow.xwwl0.wl_n) v(xctl.dclk)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7)
 + v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
@@ -329,13 +329,17 @@ while pass < 2
   let vddp_floor = (v(vddp) gt 0.3) * v(vddp) + (v(vddp) le 0.3) * 0.3
   let clkb_share = v(clkb) / vddp_floor
   meas tran clkb_share_max max clkb_share from=0 to=$&t_iso
+  let dclk_share = v(xctl.dclk) / vddp_floor
+  meas tran dclk_share_max max dclk_share from=0 to=$&t_iso
 
-* Rising crossings of half VDDP while ISO is high. Each one clocks all 24
-* flops on clkb.
+* Rising crossings of half VDDP while ISO is high. Each one clocks the 8
+* flops on clkb, or the 16 write-data flops on dclk.
   let clkb_high = (v(clkb) gt 0.5 * vddp_floor)
+  let dclk_high = (v(xctl.dclk) gt 0.5 * vddp_floor)
   let n_points = length(time)
   let k = 1
   let clock_edges = 0
+  let data_edges = 0
   while k < n_points
     if time[k] > t_iso
       break
@@ -343,9 +347,12 @@ while pass < 2
     if clkb_high[k] > clkb_high[k - 1]
       let clock_edges = clock_edges + 1
     end
+    if dclk_high[k] > dclk_high[k - 1]
+      let data_edges = data_edges + 1
+    end
     let k = k + 1
   end
-  let flops_clocked = clock_edges * 24
+  let flops_clocked = clock_edges * 8 + data_edges * 16
 
 * ------------------------------------------------------------------------------
 * Array held through the ramp
@@ -382,6 +389,7 @@ while pass < 2
   let wl_peak_mv    = wl_peak * 1e3
   let clkb_peak_mv  = clkb_peak * 1e3
   let clkb_pct      = clkb_share_max * 100
+  let dclk_pct      = dclk_share_max * 100
   let rwlen_mv      = rwlen_peak * 1e3
   let wwlen_mv      = wwlen_peak * 1e3
   let rd_mv         = rd_peak * 1e3
@@ -405,6 +413,7 @@ while pass < 2
   echo "{$case}_driver_gate_lag_mv = $&gate_lag_mv"
   echo "{$case}_clkb_peak_mv = $&clkb_peak_mv"
   echo "{$case}_clkb_peak_pct = $&clkb_pct"
+  echo "{$case}_dclk_peak_pct = $&dclk_pct"
   echo "{$case}_flops_clocked = $&flops_clocked"
   echo "{$case}_cells_changed = $&cells_changed"
   echo "{$case}_clk_to_clkb_ps = $&clk_delay_ps"

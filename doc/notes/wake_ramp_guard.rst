@@ -14,13 +14,14 @@ Every gate on VDDP is undefined while VDDP ramps, so the parts that must hold du
 Device             Circuit                                      Holds
 =================  ===========================================  ==========================================
 xisn, xclkg        inv_1 and nand2_4 on VDD, ahead of clkinv_8  clkb low, through the clkinv_8 NMOS gate
+xdclg              nand3_2 on VDD, ahead of clkinv_4            dclk low, through the clkinv_4 NMOS gate
 xpdr, xpdw         NMOS 4 um, gate ISO                          RWLEN and WWLEN against their and2_4
 xrstn              inv_1 on VDD                                 the RD and WR flops in reset
 xrpul              a21oi_1, B1 on PERI_RST                      both replica flops in their idle state
 xclamp (32)        NMOS 1 um, gate ISO                          each wordline against its driver
 =================  ===========================================  ==========================================
 
-The clock gate takes the place of the first inverter of the former clkbuf_8, so it adds no stage. While ISO is high its output sits at VDD, which turns the clkinv_8 NMOS fully on at any VDDP and leaves its PMOS without gate drive. ISO and PERI_RST change only while CLK is low, so the gate never cuts a clock pulse. The write-data registers are not reset. They can start no access, and WR is held in reset and its clock is held low.
+The clock gate takes the place of the first inverter of the former clkbuf_8, so it adds no stage. While ISO is high its output sits at VDD, which turns the clkinv_8 NMOS fully on at any VDDP and leaves its PMOS without gate drive. ISO and PERI_RST change only while CLK is low, so the gate never cuts a clock pulse. The write-data registers are not reset. They can start no access, WR is held in reset, and their own clock DCLK is held low by its nand3 on VDD in the same way.
 
 2. Sizes
 --------
