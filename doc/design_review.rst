@@ -471,6 +471,59 @@ README sets out.
        prediction.
      - model_check in `make yield`
 
+The write-data registers were then moved to a gated clock to cut the read
+energy, and that change was reviewed before it was built by a reviewer who
+had only the specification and the changed plan. The reviewer worked the
+cases by hand from the kit's Liberty and with short decks of the kit cells
+at the plan's corners. Its findings are items 47 to 50 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - With a nor2_4 on CLKG_N as its second stage, DCLK rose 0.29 ns after
+       CLKB at ss (0.556 ns after CLK), because the nor2 pulls up through
+       two series PMOS. DIN had to hold until 0.54 ns, against the stated
+       0.5 ns, and a write stored the next cycle's data.
+     - high
+     - DCLK takes the same two stages as CLKB, a nand3_2 of CLK, ISO_N and
+       the latched write qualify on VDD and a clkinv_4 on VDDP. DCLK rises
+       0.31 ns after CLK at ss, and every DIN move from 0.2 ns held.
+     - top_hold block testbench (din_hold_ns, budget 0.5 ns) at every
+       corner; macro bench, whose inputs move 0.5 ns after every edge
+   * - 48
+     - A dfxtp_1 whose clock idles low keeps its master open, so DIN moving
+       in reads still switched the 16 masters (175 fJ a read in the
+       reviewer's deck). The macro bench moves DIN in every read and read
+       11.93 pJ at tt.
+     - medium
+     - The registers stay edfxtp_1, with DE on the write qualify, on DCLK,
+       so DIN stops at their input mux. The macro bench reads 11.44 pJ at
+       tt.
+     - macro bench read_energy_pj, read_energy row
+   * - 49
+     - The plan's read-energy items add up to 6.3 pJ against the 12.48 pJ
+       that the macro bench measured by block with the kit cells as drawn,
+       so the 8 pJ target has no budget behind it.
+     - medium
+     - The measured shares by block stand in the design note on the read
+       energy, and the plan's target stays a listed miss.
+     - pending list (budget_read_energy); design note on the read energy
+   * - 50
+     - The plan gave the input hold as about 0.6 to 0.8 ns at ss in one
+       place and 0.5 ns in another.
+     - low
+     - The datasheet states 0.5 ns. The reviewer's decks need 0.16 to
+       0.20 ns for the address flops at ss, and top_hold shows the data
+       registers holding from 0.2 ns.
+     - macro bench at every corner; top_hold block testbench
+
 2. Design failures found in simulation
 ======================================
 
@@ -671,3 +724,8 @@ Each has a design note with its cause and fix.
        column transient. The model's mean (1066 mV) then lies within the
        interval (1028 to 1105 mV) of the samples' 1032 mV.
      - model_check in `make yield`; design note of the bitline model
+   * - Read energy at tt was 12.48 pJ with the kit cells as drawn, where
+       the plain netlists and a sign error had given 10.47 pJ.
+     - high
+     - Gated write-data clock, replica loads with enable low: 11.44 pJ.
+     - macro bench read_energy_pj
