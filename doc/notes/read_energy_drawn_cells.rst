@@ -36,4 +36,4 @@ Two shares did no work in a read. The write-data registers were clocked in every
 
 The registers were first moved to plain dfxtp_1 flops on a clock gated by a nor2_4 on CLKG_N. The design review of that change showed that the nor2's series PMOS put DCLK 0.29 ns behind CLKB at ss and needed 0.54 ns of input hold against the stated 0.5 ns, and that a dfxtp_1 whose clock idles low has its master open, so DIN moving during reads still switched all 16 masters. The macro bench confirmed the second point with 11.93 pJ at tt. In the form that was kept, a dlxtp_1 latch holds the write qualify through the high phase, DCLK comes from a nand3_2 of CLK, ISO_N and the latch on VDD and a clkinv_4 on VDDP (the same two stages as CLKB), and the registers stay edfxtp_1 with DE on the write qualify, so DIN stops at their input mux. The replica loads now have their A input low. The macro bench then read 11.44 pJ at tt and 9.13 pJ at ss, with access times of 4.49 and 5.42 ns and no bit error (4.30 and 5.47 ns before). The slowest read at both corners is the first one after the write pass, in which eight outputs leave the state that the operating point gave their latches. The top_hold block testbench holds every DIN move from about 0.15 ns after CLK at all five corners, with DCLK 0.16 to 0.31 ns after CLK.
 
-The drawn cells also slow the control's logic, while the SAE delay follows IBIAS and not the process, so the time from the wordline to SAE at ss fell from 1.21 to about 0.55 ns in the column bench, before and after this change. The consequences for the SAE window are set out in sections 2.9 and 2.10 of the datasheet.
+The drawn cells also slow the control's logic, while the SAE delay follows IBIAS and not the process, so the time from the wordline to SAE at ss fell from 1.21 to about 0.55 ns in the column bench, before and after this change. The consequences for the SAE window are set out in README, in its sections on the SAE window and mismatch samples and on the bitline model (2.9 and 2.10).
