@@ -6,7 +6,8 @@
 
 * dout = q and not iso. With iso high the pmos stack is open, so a half-level
 * qb from the collapsed rail draws no current.
-* nor2_4 because the latch set path reaches dout through qb, and nor2_2 took
-* 0.93 ns at ss to raise dout into a capture flop and 50 fF of wire
+* nor2_4 because the latch set path reaches dout through qb, and its rise
+* into the DOUT load (a capture flop's D pin and 5 fF of wire) ends the
+* access time
 xnor qb iso vss vss vdd vdd dout merged_nor2_4
 .ends

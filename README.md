@@ -48,7 +48,7 @@ The planted circuit fault (tests/faults/read_enable_gate.patch, the read wordlin
 
 ### 2.2 Bench figures by corner
 
-The figures of the sign-off benches in the same run are listed below. Errors are wrong bits over all reads. The held and discharging margins are the RBL level against REFN at SAE, and the sample lines give the worst of the 10 mismatch samples at each corner.
+The figures of the sign-off benches in the same run are listed below. The access time and the read energy are given with a kit flop's D pin and 5 fF of wire on each output, the DOUT load of section 4. The macro bench puts an inv_1 in the flop's place, whose input (2.3 fF in the kit's typical Liberty) is 0.6 fF more than the D pin of dfxtp_1 (1.7 fF). Errors are wrong bits over all reads. The held and discharging margins are the RBL level against REFN at SAE, and the sample lines give the worst of the 10 mismatch samples at each corner.
 
 | Figure (bench) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -139,11 +139,11 @@ On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock 
 
 The macro's reference run on these circuits, about two hours on one core, has not been made yet.
 
-The kick disagreed in the same way on earlier commits, where the design note on the time step at the sense edge traced it to one time step that spans the whole rise of SAE at the default truncation tolerance, and not to device bypass. A truncation tolerance of 2 with a 2 ns print step brought every column figure within 0.3 % of the reference (the kick within 2.8 %) on the circuits of commit 466dc33, at 1.4 times the CPU of the column deck, which the CI budget cannot carry beside the rest. The wordline rises 0.14 ns later in the sign-off run than in the reference, so the sign-off settings shorten the time from the wordline to SAE that the SAE window of section 2.9 is judged on, by about 0.1 ns at tt. That time is not yet among the figures that scripts/convergence.py compares. Sign-off stays at the default, and the disagreement stays on the pending list.
+The kick disagreed in the same way on earlier commits, where the design note on the time step at the sense edge traced it to one time step that spans the whole rise of SAE at the default truncation tolerance, and not to device bypass. A truncation tolerance of 2 with a 2 ns print step brought every column figure within 0.3 % of the reference (the kick within 2.8 %) on the circuits of commit 466dc33, simulated with the kit's plain cell netlists, at 1.4 times the CPU of the column deck, which the CI budget cannot carry beside the rest. The wordline rises 0.14 ns later in the sign-off run than in the reference, so the sign-off settings shorten the time from the wordline to SAE that the SAE window of section 2.9 is judged on, by about 0.1 ns at tt. That time is not yet among the figures that scripts/convergence.py compares. Sign-off stays at the default, and the disagreement stays on the pending list.
 
 ### 2.6 CPU time and memory
 
-Each run is one ngspice process on one thread. The whole of `.ci/run` on commit b2e5ba4 took 44.8 minutes on 8 cores and 280 CPU minutes (user and system time of all its processes), against the budget of 30 minutes and 200 CPU minutes, so the budget is missed on this machine and stands on the pending list. The spec check of signoff/wakesram.toml took 2,359 s and its two planted faults 274 s. The time of each run in the next table is its wall time from the time stamps of its files, with eight runs at once on eight cores, so it is an upper bound on the run's CPU time. The peak memory of the column and macro runs was read with /usr/bin/time on the same circuits at tt outside CI, and that of the other runs in the CI run of commit 6eae020.
+Each run is one ngspice process on one thread. The whole of `.ci/run` on commit b2e5ba4 took 44.8 minutes on 8 cores and 280 CPU minutes (user and system time of all its processes), against the budget of 30 minutes and 200 CPU minutes, so the budget is missed on this machine and stands on the pending list. The spec check of signoff/wakesram.toml took 2,359 s and its two planted faults 274 s. The time of each run in the next table is its wall time from the time stamps of its files, with eight runs at once on eight cores, so it is an upper bound on the run's CPU time. The peak memory of the column and macro runs was read with /usr/bin/time on the same circuits at tt outside CI, and that of the other runs in the CI run of commit 6eae020, which simulated the kit's plain cell netlists.
 
 | Bench | Runs | Wall time of one run, s | Wall time in all, s | Peak memory of one run |
 |---|---|---|---|---|
@@ -153,7 +153,7 @@ Each run is one ngspice process on one thread. The whole of `.ci/run` on commit 
 | model (block runs and model) | 5 | 26 to 35 CPU-s, counted by the bench | | 0.76 GB (6eae020) |
 | sense_offset | 30 | 4 to 8 | 172 | 0.18 GB (6eae020) |
 
-The kit cells as drawn add capacitors and nodes to every run. Run outside CI at the same time on the same machine, the column deck at tt took 161 CPU-s on commit b2e5ba4 and 108 CPU-s on commit 9ec7374, whose benches simulated the kit's plain cell netlists. The machine's speed also moves during the day: the column deck of commit 6b409d5 at tt, run alone with ngspice under sign-off's start-up file, took 77 CPU-s at 15:59, 125 to 140 CPU-s at 16:45 and 170 CPU-s at 19:14 on one day, with the same time points. The clean-clone CI runs gave these totals:
+The kit cells as drawn add capacitors and nodes to every run. Run outside CI at the same time on the same machine, the column deck at tt took 161 CPU-s on commit b2e5ba4 and 108 CPU-s on commit 9ec7374, whose benches simulated the kit's plain cell netlists. The machine's speed also moves during the day: the column deck of commit 6b409d5 at tt (kit's plain cell netlists), run alone with ngspice under sign-off's start-up file, took 77 CPU-s at 15:59, 125 to 140 CPU-s at 16:45 and 170 CPU-s at 19:14 on one day, with the same time points. The clean-clone CI runs gave these totals:
 
 | Commit | Column edges, retention edges | Kit cells | Wall time, min | CPU, min |
 |---|---|---|---|---|
@@ -185,7 +185,7 @@ The block testbenches hold one block or a small group with its real loads, on th
 | SAE delay from the buffered clock, ns (sense_delay) | 3.00 | 3.27 | 3.13 | 3.04 | 2.99 | within 20 % of tt |
 | CLK to RWLEN, ns (top_control) | 1.45 | 2.35 | 1.12 | 1.93 | 1.86 |  |
 | WLEN margin after predecode, ns (top_control) | 0.55 | 0.86 | 0.40 | 0.67 | 0.74 | >= 0.2 |
-| Output latch set, ns (top_output) | 0.40 | 0.66 | 0.30 | 0.62 | 0.42 |  |
+| Output latch set into a flop and 50 fF, ns (top_output) | 0.40 | 0.66 | 0.30 | 0.62 | 0.42 |  |
 | CLK to CLKB, ns (top_hold) | 0.14 | 0.23 | 0.11 | 0.19 | 0.18 |  |
 | CLK to DCLK, ns (top_hold) | 0.19 | 0.31 | 0.16 | 0.26 | 0.24 |  |
 | DIN hold needed, ns after CLK (top_hold) | 0.16 | 0.20 | 0.15 | 0.19 | 0.15 | <= 0.5 |
@@ -240,7 +240,7 @@ Their figures are listed below.
 | SAE delay from the buffered clock, ns (sense_delay) | 3.14 | 3.24 | 2.83 | 2.96 | 3.27 | 3.13 |
 | CLK to RWLEN, ns (top_control) | 1.54 | 2.29 | 1.49 | 1.04 | 2.35 | 1.12 |
 | WLEN margin after predecode, ns (top_control) | 0.56 | 0.90 | 0.57 | 0.36 | 0.86 | 0.40 |
-| Output latch set, ns (top_output) | 0.41 | 0.58 | 0.40 | 0.30 | 0.66 | 0.30 |
+| Output latch set into a flop and 50 fF, ns (top_output) | 0.41 | 0.58 | 0.40 | 0.30 | 0.66 | 0.30 |
 | CLK to CLKB, ns (top_hold) | 0.15 | 0.22 | 0.15 | 0.11 | 0.23 | 0.11 |
 | CLK to DCLK, ns (top_hold) | 0.19 | 0.31 | 0.20 | 0.14 | 0.31 | 0.16 |
 | DIN hold needed, ns after CLK (top_hold) | 0.16 | 0.18 | 0.16 | 0.15 | 0.20 | 0.15 |
@@ -351,6 +351,7 @@ The macro is specified for the conditions in the following table.
 | CLK | 50 MHz |
 | VREF | VDD - 250 mV, from a source of about 1 kOhm |
 | IBIAS | 10 uA into the macro, no current while asleep |
+| DOUT load | a kit flop's D pin and 5 fF of wire on each output, at which the access time and the read energy are given |
 
 ## 5. Project layout
 
