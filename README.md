@@ -125,7 +125,7 @@ On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock 
 
 ### 2.5 Convergence
 
-`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass, and scripts/convergence.py compares their figures (levels within 2 %, times within 20 ps). It was run on the circuits of commit b2e5ba4, with the kit cells as drawn and the extracted column, with the four runs side by side (the sign-off column run took 168 CPU-s and its reference 730 CPU-s). The column figures are listed below.
+`make convergence` runs the column and macro benches at tt with the sign-off settings and again with reltol=1e-4, a 50 ps largest step and no bypass, and scripts/convergence.py compares their figures (levels within 2 %, times within 20 ps). It was run on the circuits of commit b2e5ba4, with the kit cells as drawn and the extracted column, with the four runs side by side (the sign-off column run took 168 CPU-s and its reference 730 CPU-s), through the functions of scripts/convergence.py. The column figures are listed below.
 
 | Figure (column, tt) | Sign-off | Reference | Difference | Agrees |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ On the first build the same ramp lifted RWLEN to 0.82 V and the periphery clock 
 | CLK to SAE, ns (not compared by the script) | 2.847 | 2.812 | +35 ps | |
 | Wordline to SAE, ns (not compared by the script) | 1.202 | 1.306 | -104 ps | |
 
-The macro's reference run on these circuits, about two hours on one core, has not been made yet.
+The macro's reference run on the same circuits was stopped by the macro bench's time-out after 60 minutes (3,417 CPU-s), before its transient ended, and gave no figure, so the target cannot yet compare the macro. Its sign-off run beside it took 908 CPU-s and peaked at 3.49 GB.
 
 The kick disagreed in the same way on earlier commits, where the design note on the time step at the sense edge traced it to one time step that spans the whole rise of SAE at the default truncation tolerance, and not to device bypass. A truncation tolerance of 2 with a 2 ns print step brought every column figure within 0.3 % of the reference (the kick within 2.8 %) on the circuits of commit 466dc33, simulated with the kit's plain cell netlists, at 1.4 times the CPU of the column deck, which the CI budget cannot carry beside the rest. The wordline rises 0.14 ns later in the sign-off run than in the reference, so the sign-off settings shorten the time from the wordline to SAE that the SAE window of section 2.9 is judged on, by about 0.1 ns at tt. That time is not yet among the figures that scripts/convergence.py compares. Sign-off stays at the default, and the disagreement stays on the pending list.
 
