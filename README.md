@@ -161,8 +161,9 @@ The kit cells as drawn add capacitors and nodes to every run. Run outside CI at 
 | 208aed3 | 59, 27 | plain netlists | 33.9 | 203 |
 | 3b48f03 | 59, 19 | plain netlists | 42.4 | 252 |
 | b2e5ba4 | 59, 19 | as drawn | 44.8 | 280 |
+| 5cdc302 | 59, 19 | as drawn | 42.6 | 253 |
 
-The end of the run is set by the five macro runs, the column runs queued behind them, the three retention runs and the planted faults, one after the other, because sign-off takes the runs in the locked order of the rows. On a 2-core machine at this speed the run would need about 140 minutes, over the 120 minutes that CI allows.
+The end of the run is set by the five macro runs, the column runs queued behind them, the three retention runs and the planted faults, one after the other, because sign-off takes the runs in the locked order of the rows. On a 2-core machine at the speed of these two runs it would need about 127 to 140 minutes, over the 120 minutes that CI allows.
 
 ### 2.7 Block testbenches
 
